@@ -1,0 +1,224 @@
+#!/usr/bin/env python3
+"""Arcrest bench measurements"""
+
+import math
+import os
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+# Reading ngspice tables
+
+def read_table(path, columns):
+    """Read a wrdata table (single scale, vector names) and return the named columns."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no data file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = [line.split() for line in handle if line.strip()]
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise MeasureError(f"{path} has no column {', '.join(missing)}")
+    if len(rows) < 2:
+        raise MeasureError(f"{path} holds fewer than two points")
+    table = {name: [] for name in columns}
+    for number, row in enumerate(rows, start=2):
+        if len(row) != len(header):
+            raise MeasureError(f"{path} line {number} has {len(row)} fields, not {len(header)}")
+        for name in columns:
+            try:
+                value = float(row[header.index(name)])
+            except ValueError:
+                raise MeasureError(f"{path} line {number}: '{row[header.index(name)]}' is no number")
+            if not math.isfinite(value):
+                raise MeasureError(f"{path} line {number}: {name} is not finite")
+            table[name].append(value)
+    scale = table[columns[0]]
+    if any(later < earlier for earlier, later in zip(scale, scale[1:])):
+        raise MeasureError(f"{path}: {columns[0]} is not monotonic")
+    return table
+
+
+# Waveform measures
+
+def interpolate(xs, ys, x):
+    """Linear interpolation of ys at x, inside the range of xs."""
+    if x < xs[0] or x > xs[-1]:
+        raise MeasureError(f"{x:g} lies outside {xs[0]:g} to {xs[-1]:g}")
+    for index in range(1, len(xs)):
+        if xs[index] >= x:
+            x0, x1 = xs[index - 1], xs[index]
+            y0, y1 = ys[index - 1], ys[index]
+            if x1 == x0:
+                return y1
+            return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+    return ys[-1]
+
+
+def average(times, values, start, stop):
+    """Time average of a waveform from start to stop, trapezoidal."""
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError(f"average window {start:g} to {stop:g} lies outside the run")
+    points = [(start, interpolate(times, values, start))]
+    points += [(t, v) for t, v in zip(times, values) if start < t < stop]
+    points.append((stop, interpolate(times, values, stop)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def settle_time(times, values, start, target, band, stop=None):
+    """Time after start until the waveform enters target +- band (relative) for good.
+
+    The entry is interpolated between samples. A waveform still outside the band at
+    stop gives stop - start, which is longer than any settled one.
+    """
+    stop = times[-1] if stop is None else stop
+    low, high = sorted((target * (1 - band), target * (1 + band)))
+    window = [(t, v) for t, v in zip(times, values) if start <= t <= stop]
+    if window and window[-1][0] < stop:
+        window.append((stop, interpolate(times, values, stop)))
+    if len(window) < 2:
+        raise MeasureError(f"fewer than two points from {start:g} to {stop:g}")
+
+    def outside(value):
+        return value < low or value > high
+
+    if outside(window[-1][1]):
+        return stop - start
+    last = None
+    for index, (_, value) in enumerate(window):
+        if outside(value):
+            last = index
+    if last is None:
+        return 0.0
+    (t0, v0), (t1, v1) = window[last], window[last + 1]
+    edge = high if v0 > high else low
+    return t0 + (t1 - t0) * (edge - v0) / (v1 - v0) - start
+
+
+def box_tc_ppm(temperatures, values):
+    """Box temperature coefficient: spread over the mid value and the temperature span."""
+    span = max(temperatures) - min(temperatures)
+    if span <= 0:
+        raise MeasureError("the sweep covers no temperature span")
+    middle = (max(values) + min(values)) / 2
+    if middle <= 0:
+        raise MeasureError("the swept value is not positive")
+    return (max(values) - min(values)) / middle / span * 1e6
+
+
+def worst_below(xs, ys, limit):
+    """Smallest y at any x up to limit."""
+    chosen = [y for x, y in zip(xs, ys) if x <= limit * (1 + 1e-9)]
+    if not chosen:
+        raise MeasureError(f"no point at or below {limit:g}")
+    return min(chosen)
+
+
+def edges(times, values, threshold):
+    """Falling and rising crossings of threshold, as two lists of interpolated times."""
+    falling, rising = [], []
+    for (t0, v0), (t1, v1) in zip(zip(times, values), zip(times[1:], values[1:])):
+        if (v0 - threshold) * (v1 - threshold) < 0 or (v1 == threshold and v0 != threshold):
+            at = t0 + (t1 - t0) * (threshold - v0) / (v1 - v0)
+            (falling if v1 < v0 else rising).append(at)
+    return falling, rising
+
+
+# Bench figures
+
+def power_up(folder):
+    table = read_table(os.path.join(folder, "power_up.dat"),
+                       ["time", "v(vref)", "v(ready)", "v(supply)", "i(vsup)", "v(ramp_us)"])
+    times = table["time"]
+    vref = table["v(vref)"]
+    supply_end = table["v(supply)"][-1]
+    ramp = table["v(ramp_us)"][0] * 1e-6
+    if supply_end < 1.0:
+        raise MeasureError(f"the supply ends at {supply_end:g} V")
+    if times[-1] < ramp + 39.9e-6:
+        raise MeasureError(f"the run stops at {times[-1]:g} s, before the 40 us tail")
+
+    # Time from the supply passing 1.08 V on its ramp
+    reach = ramp * min(1.0, 1.08 / supply_end)
+    final = vref[-1]
+    settle = settle_time(times, vref, reach, final, 0.01)
+    started = int(table["v(ready)"][-1] > supply_end / 2 and final > 0.45)
+    current = -average(times, table["i(vsup)"], times[-1] - 10e-6, times[-1])
+    return {"vref_v": final, "settle_us": settle * 1e6, "started": started,
+            "idd_ua": current * 1e6}
+
+
+def en_pulse(folder):
+    table = read_table(os.path.join(folder, "en_pulse.dat"),
+                       ["time", "v(vref)", "v(ready)", "v(ensrc)"])
+    times, vref, ready, enable = table["time"], table["v(vref)"], table["v(ready)"], table["v(ensrc)"]
+    supply = max(enable)
+    falling, rising = edges(times, enable, supply / 2)
+    rising = [t for t in rising if t > falling[0]] if falling else []
+    if len(falling) != 5 or len(rising) != 5:
+        raise MeasureError(f"expected 5 EN pulses, found {len(falling)} falls and {len(rising)} rises")
+    restart, stale = 0.0, 0
+    for index, (low, high) in enumerate(zip(falling, rising)):
+        following = falling[index + 1] if index + 1 < len(falling) else times[-1]
+        before = average(times, vref, low - 5e-6, low)
+        back = settle_time(times, vref, high, before, 0.01, stop=following)
+        width = high - low
+        note = ""
+        if width > 1e-6:
+            ready_end = interpolate(times, ready, high - 20e-9)
+            if ready_end > supply / 2:
+                stale += 1
+            note = f", READY {ready_end:.3f} V at its end"
+        print(f"pulse {index + 1}: {width * 1e6:.2f} us low, VREF back in {back * 1e6:.2f} us{note}")
+        restart = max(restart, back)
+    return {"restart_us": restart * 1e6, "ready_stale_count": stale}
+
+
+def tempco(folder):
+    table = read_table(os.path.join(folder, "tempco.dat"),
+                       ["temp-sweep", "v(vref)", "v(ready)", "v(vdd)"])
+    vref, ready, supply = table["v(vref)"], table["v(ready)"], table["v(vdd)"]
+    if min(vref) < 0.45:
+        raise MeasureError(f"VREF falls to {min(vref):g} V, so the reference left its working state")
+    if any(r < s / 2 for r, s in zip(ready, supply)):
+        raise MeasureError("READY falls during the sweep")
+    return {"vref_min_v": min(vref), "vref_max_v": max(vref),
+            "tc_ppm": box_tc_ppm(table["temp-sweep"], vref)}
+
+
+def psrr(folder):
+    table = read_table(os.path.join(folder, "psrr.dat"),
+                       ["frequency", "rejection", "vref_op", "ready_op", "vdd_op"])
+    frequency, rejection = table["frequency"], table["rejection"]
+    if table["vref_op"][0] < 0.45 or table["ready_op"][0] < table["vdd_op"][0] / 2:
+        raise MeasureError(f"the operating point is not the working state "
+                           f"(VREF {table['vref_op'][0]:g} V, READY {table['ready_op'][0]:g} V)")
+    return {"psrr_lf_db": worst_below(frequency, rejection, 10e3),
+            "psrr_100k_db": interpolate(frequency, rejection, 100e3),
+            "psrr_1m_db": interpolate(frequency, rejection, 1e6)}
+
+
+BENCHES = {"power_up": power_up, "en_pulse": en_pulse, "tempco": tempco, "psrr": psrr}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: measure.py {'|'.join(BENCHES)}  (reads $SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[arguments[0]](folder)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,219 @@
+"""Known-answer tests of the bench measurements"""
+
+import math
+import os
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
+import measure  # noqa: E402
+
+
+def write_table(folder, name, columns, rows):
+    with open(os.path.join(folder, name), "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def exponential(times, start, final, tau, initial=0.0):
+    return [initial if t < start else final + (initial - final) * math.exp(-(t - start) / tau)
+            for t in times]
+
+
+class SettleTime(unittest.TestCase):
+    def test_rising_exponential(self):
+        times = [k * 10e-9 for k in range(5001)]
+        values = exponential(times, 0.0, 0.6, 2e-6)
+        settle = measure.settle_time(times, values, 0.0, 0.6, 0.01)
+        self.assertAlmostEqual(settle, 2e-6 * math.log(100), delta=0.02e-6)
+
+    def test_falling_from_above(self):
+        times = [k * 10e-9 for k in range(5001)]
+        values = exponential(times, 0.0, 0.6, 1e-6, initial=1.2)
+        settle = measure.settle_time(times, values, 0.0, 0.6, 0.01)
+        self.assertAlmostEqual(settle, 1e-6 * math.log(100), delta=0.02e-6)
+
+    def test_counts_from_start(self):
+        times = [k * 10e-9 for k in range(5001)]
+        values = exponential(times, 10e-6, 0.6, 2e-6)
+        settle = measure.settle_time(times, values, 10e-6, 0.6, 0.01)
+        self.assertAlmostEqual(settle, 2e-6 * math.log(100), delta=0.02e-6)
+
+    def test_never_settles(self):
+        times = [k * 1e-6 for k in range(51)]
+        values = [0.6 * (1 + 0.05 * math.sin(t * 1e6)) for t in times]
+        self.assertAlmostEqual(measure.settle_time(times, values, 0.0, 0.6, 0.01), 50e-6)
+
+    def test_already_inside(self):
+        times = [k * 1e-6 for k in range(11)]
+        self.assertEqual(measure.settle_time(times, [0.6] * 11, 2e-6, 0.6, 0.01), 0.0)
+
+
+class Figures(unittest.TestCase):
+    def test_box_tc_both_orders(self):
+        temperatures = [-20 + 5 * k for k in range(27)]
+        rising = [0.6 * (1 + 30e-6 * (t - 45)) for t in temperatures]
+        expected = (max(rising) - min(rising)) / 0.6 / 130 * 1e6
+        self.assertAlmostEqual(measure.box_tc_ppm(temperatures, rising), expected, places=6)
+        self.assertAlmostEqual(measure.box_tc_ppm(temperatures, rising[::-1]), expected, places=6)
+        self.assertAlmostEqual(expected, 30.0, delta=0.01)
+
+    def test_worst_below_both_orders(self):
+        self.assertEqual(measure.worst_below([1, 10, 100, 1e4, 1e5], [45, 50, 60, 70, 20], 1e4), 45)
+        self.assertEqual(measure.worst_below([1, 10, 100, 1e4, 1e5], [70, 60, 50, 41, 20], 1e4), 41)
+
+    def test_average(self):
+        times = [0, 1, 2, 3, 4]
+        self.assertAlmostEqual(measure.average(times, [0, 1, 2, 3, 4], 1, 3), 2.0)
+        self.assertAlmostEqual(measure.average(times, [4, 4, 4, 0, 0], 0, 4), 2.5)
+
+    def test_edges(self):
+        times = [0, 1, 2, 3, 4, 5]
+        falling, rising = measure.edges(times, [1, 1, 0, 0, 1, 1], 0.5)
+        self.assertEqual(falling, [1.5])
+        self.assertEqual(rising, [3.5])
+
+
+class PowerUp(unittest.TestCase):
+    columns = ["time", "v(vref)", "v(ready)", "v(supply)", "i(vsup)", "v(ramp_us)"]
+
+    def rows(self, tau, current=15e-6, ramp_us=10.0, vdd=1.2):
+        ramp = ramp_us * 1e-6
+        times = [k * 20e-9 for k in range(int((ramp + 40e-6) / 20e-9) + 1)]
+        vref = exponential(times, ramp * 0.5, 0.6, tau)
+        rows = []
+        for t, v in zip(times, vref):
+            supply = vdd * min(1.0, t / ramp)
+            ready = supply if t > ramp else 0.0
+            rows.append((t, v, ready, supply, -current, ramp_us))
+        return rows
+
+    def test_known_answer(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "power_up.dat", self.columns, self.rows(2e-6))
+            figures = measure.power_up(folder)
+        # VREF starts at half the ramp, the supply passes 1.08 V at 0.9 of it
+        expected = 2e-6 * math.log(100) - 0.4 * 10e-6
+        self.assertAlmostEqual(figures["settle_us"], expected * 1e6, delta=0.05)
+        self.assertAlmostEqual(figures["vref_v"], 0.6, delta=1e-6)
+        self.assertEqual(figures["started"], 1)
+        self.assertAlmostEqual(figures["idd_ua"], 15.0, delta=1e-6)
+
+    def test_not_started(self):
+        rows = [(t, 0.001, 0.0, s, i, r) for (t, _, _, s, i, r) in self.rows(2e-6)]
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "power_up.dat", self.columns, rows)
+            self.assertEqual(measure.power_up(folder)["started"], 0)
+
+    def test_missing_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(measure.MeasureError):
+                measure.power_up(folder)
+
+    def test_garbled_number(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "power_up.dat", self.columns, self.rows(2e-6))
+            path = os.path.join(folder, "power_up.dat")
+            with open(path) as handle:
+                lines = handle.read().splitlines()
+            lines[5] = lines[5].replace("e-", "x-", 1)
+            with open(path, "w") as handle:
+                handle.write("\n".join(lines) + "\n")
+            with self.assertRaises(measure.MeasureError):
+                measure.power_up(folder)
+
+    def test_missing_column(self):
+        with tempfile.TemporaryDirectory() as folder:
+            rows = [row[:5] for row in self.rows(2e-6)]
+            write_table(folder, "power_up.dat", self.columns[:5], rows)
+            with self.assertRaises(measure.MeasureError):
+                measure.power_up(folder)
+
+    def test_short_run(self):
+        with tempfile.TemporaryDirectory() as folder:
+            rows = [row for row in self.rows(2e-6) if row[0] < 20e-6]
+            write_table(folder, "power_up.dat", self.columns, rows)
+            with self.assertRaises(measure.MeasureError):
+                measure.power_up(folder)
+
+
+class EnablePulses(unittest.TestCase):
+    columns = ["time", "v(vref)", "v(ready)", "v(ensrc)"]
+
+    def rows(self, taus, widths, stale=()):
+        starts = [80e-6 + 60e-6 * k for k in range(5)]
+        times = [k * 20e-9 for k in range(int(400e-6 / 20e-9) + 1)]
+        rows = []
+        for t in times:
+            enable, vref, ready = 1.2, 0.6, 1.2
+            for index, (low, width, tau) in enumerate(zip(starts, widths, taus)):
+                high = low + width
+                if low <= t < high:
+                    enable = 0.0
+                    vref = 0.6 * math.exp(-(t - low) / 5e-6)
+                    ready = 1.2 if index in stale else 0.0
+                elif high <= t < low + 60e-6:
+                    dip = 0.6 * math.exp(-width / 5e-6)
+                    vref = 0.6 + (dip - 0.6) * math.exp(-(t - high) / tau)
+            rows.append((t, vref, ready, enable))
+        return rows
+
+    def run_case(self, taus, widths, stale=()):
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "en_pulse.dat", self.columns, self.rows(taus, widths, stale))
+            return measure.en_pulse(folder)
+
+    def test_worst_last(self):
+        figures = self.run_case([1e-6, 1e-6, 1e-6, 1e-6, 3e-6], [0.1e-6, 0.5e-6, 2e-6, 5e-6, 25e-6])
+        dip = math.exp(-25 / 5)
+        self.assertAlmostEqual(figures["restart_us"], 3 * math.log((1 - dip) / 0.01), delta=0.1)
+        self.assertEqual(figures["ready_stale_count"], 0)
+
+    def test_worst_first(self):
+        figures = self.run_case([3e-6, 1e-6, 1e-6, 1e-6, 1e-6], [2e-6, 0.5e-6, 2e-6, 5e-6, 0.4e-6])
+        dip = math.exp(-2 / 5)
+        self.assertAlmostEqual(figures["restart_us"], 3 * math.log((1 - dip) / 0.01), delta=0.1)
+
+    def test_stale_ready(self):
+        figures = self.run_case([1e-6] * 5, [0.1e-6, 0.5e-6, 2e-6, 5e-6, 25e-6], stale=(0, 2, 4))
+        # The 0.1 us pulse is too short to count
+        self.assertEqual(figures["ready_stale_count"], 2)
+
+    def test_missing_pulse(self):
+        with tempfile.TemporaryDirectory() as folder:
+            rows = [r for r in self.rows([1e-6] * 5, [0.1e-6, 0.5e-6, 2e-6, 5e-6, 25e-6])
+                    if r[0] < 300e-6]
+            write_table(folder, "en_pulse.dat", self.columns, rows)
+            with self.assertRaises(measure.MeasureError):
+                measure.en_pulse(folder)
+
+
+class Rejection(unittest.TestCase):
+    def test_psrr(self):
+        frequency = [10 ** (k / 20) for k in range(141)]
+        rejection = [60 - 20 * math.log10(1 + f / 5e3) for f in frequency]
+        with tempfile.TemporaryDirectory() as folder:
+            columns = ["frequency", "rejection", "vref_op", "ready_op", "vdd_op"]
+            write_table(folder, "psrr.dat", columns,
+                        [(f, r, 0.6, 1.2, 1.2) for f, r in zip(frequency, rejection)])
+            figures = measure.psrr(folder)
+            write_table(folder, "psrr.dat", columns,
+                        [(f, r, 0.002, 0.0, 1.2) for f, r in zip(frequency, rejection)])
+            with self.assertRaises(measure.MeasureError):
+                measure.psrr(folder)
+        self.assertAlmostEqual(figures["psrr_lf_db"], 60 - 20 * math.log10(3), delta=0.01)
+        self.assertAlmostEqual(figures["psrr_100k_db"], 60 - 20 * math.log10(21), delta=0.05)
+
+    def test_tempco_rejects_zero_state(self):
+        temperatures = [-20 + 5 * k for k in range(27)]
+        with tempfile.TemporaryDirectory() as folder:
+            rows = [(t, 0.6 if t < 50 else 0.01, 1.2, 1.2) for t in temperatures]
+            write_table(folder, "tempco.dat", ["temp-sweep", "v(vref)", "v(ready)", "v(vdd)"], rows)
+            with self.assertRaises(measure.MeasureError):
+                measure.tempco(folder)
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=1)
