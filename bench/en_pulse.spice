@@ -1,5 +1,7 @@
 * Arcrest enable pulses while running
 
+.include spice/arcrest.spice
+
 * Supply ramp through the rail's 1 Ohm
 vsup supply 0 pwl(0 0 10u {vdd})
 rsup supply vdd 1

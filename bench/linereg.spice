@@ -1,5 +1,7 @@
 * Arcrest line regulation, 1.08 V to 1.32 V
 
+.include spice/arcrest.spice
+
 * Supply: start at 1.08 V, step to 1.32 V in 1 us once settled
 vsup supply 0 pwl(0 0 10u 1.08 80u 1.08 81u 1.32 160u 1.32)
 rsup supply vdd 1

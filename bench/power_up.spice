@@ -1,5 +1,7 @@
 * Arcrest power-up from a supply ramp
 
+.include spice/arcrest.spice
+
 .param ramp_us=10
 .param t_ramp={ramp_us*1u}
 .param t_stop={ramp_us*1u + 40u}

@@ -1,5 +1,7 @@
 * Arcrest supply rejection
 
+.include spice/arcrest.spice
+
 vsup supply 0 dc {vdd} ac 1
 rsup supply vdd 1
 

@@ -1,5 +1,7 @@
 * Arcrest temperature coefficient, box method
 
+.include spice/arcrest.spice
+
 vsup supply 0 {vdd}
 rsup supply vdd 1
 

@@ -1,0 +1,363 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Comparator input pair: VDET against the selected tap, PMOS so the 0.34 V to 0.52 V inputs leave the tail in saturation} -640 -1350 0 0 0.22 0.22 {}
+T {MDET, MTAP 8 x 2 um: 16 um2 for about 0.6 mV offset sigma, bodies on TAIL to save about 30 mV of headroom at slow, -20 C, 1.08 V} -640 -1328 0 0 0.22 0.22 {}
+T {MTAIL 1 x 10 um on PG: about 0.13 uA, a seventh of a leg unit at every corner} -640 -1306 0 0 0.22 0.22 {}
+T {MMIR, MMIRO 2 x 4 um: mirror load, diode on the tap side so CMP1 falls when VDET is above the tap} -640 -1284 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 -1180 0 0 {name=MTAIL l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -580 -1210 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} -620 -1180 0 0 {name=l2 lab=PG}
+C {lab_pin.sym} -580 -1150 0 1 {name=l3 lab=TAIL}
+C {lab_pin.sym} -580 -1180 0 1 {name=l4 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -340 -1180 0 0 {name=MDET l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -320 -1210 0 1 {name=l5 lab=TAIL}
+C {lab_pin.sym} -360 -1180 0 0 {name=l6 lab=VDET}
+C {lab_pin.sym} -320 -1150 0 1 {name=l7 lab=CMP1}
+C {lab_pin.sym} -320 -1180 0 1 {name=l8 lab=TAIL}
+C {sg13g2_pr/sg13_lv_pmos.sym} -80 -1180 0 0 {name=MTAP l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -60 -1210 0 1 {name=l9 lab=TAIL}
+C {lab_pin.sym} -100 -1180 0 0 {name=l10 lab=TAP}
+C {lab_pin.sym} -60 -1150 0 1 {name=l11 lab=MIRROR}
+C {lab_pin.sym} -60 -1180 0 1 {name=l12 lab=TAIL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 -1180 0 0 {name=MMIR l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 200 -1210 0 1 {name=l13 lab=MIRROR}
+C {lab_pin.sym} 160 -1180 0 0 {name=l14 lab=MIRROR}
+C {lab_pin.sym} 200 -1150 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 200 -1180 0 1 {name=l16 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 -1010 0 0 {name=MMIRO l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -580 -1040 0 1 {name=l17 lab=CMP1}
+C {lab_pin.sym} -620 -1010 0 0 {name=l18 lab=MIRROR}
+C {lab_pin.sym} -580 -980 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} -580 -1010 0 1 {name=l20 lab=VSS}
+T {Second stage: MGAIN 4 x 4 um sinks twice the mirror current at balance, so the stage adds no offset} 460 -1350 0 0 0.22 0.22 {}
+T {MSRC 1 x 5 um on PG: about 0.25 uA, twice MPD_CMP or more, so CMP_OUT is a clean high once the comparator is biased} 460 -1328 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -1180 0 0 {name=MGAIN l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -1210 0 1 {name=l21 lab=CMP_OUT}
+C {lab_pin.sym} 480 -1180 0 0 {name=l22 lab=CMP1}
+C {lab_pin.sym} 520 -1150 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 520 -1180 0 1 {name=l24 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -1180 0 0 {name=MSRC l=5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 -1210 0 1 {name=l25 lab=VDD}
+C {lab_pin.sym} 740 -1180 0 0 {name=l26 lab=PG}
+C {lab_pin.sym} 780 -1150 0 1 {name=l27 lab=CMP_OUT}
+C {lab_pin.sym} 780 -1180 0 1 {name=l28 lab=VDD}
+T {Pull-down reference: MREF, two 0.15 x 40 um in series with the gate at VSS, about 0.1 uA with no bias at all.} 1560 -1350 0 0 0.22 0.22 {}
+T {It conducts as soon as VDD exceeds a threshold, so CMP_OUT and BIAS_SENSE are held low during a supply ramp} 1560 -1328 0 0 0.22 0.22 {}
+T {while PG still rides on VDD. A pull-down with its gate on VDD would couple these nodes up instead.} 1560 -1306 0 0 0.22 0.22 {}
+T {MNREF, MPD_CMP, MPD_BIAS 1 x 4 um: 1:1 copies. MBIAS 1 x 5 um like MSRC, so BIAS_SENSE rises once PG gives about half of its nominal current} 1560 -1284 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -1180 0 0 {name=MREF[1:0] l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -1210 0 1 {name=l29 lab=ref_mid,VDD}
+C {lab_pin.sym} 1580 -1180 0 0 {name=l30 lab=VSS}
+C {lab_pin.sym} 1620 -1150 0 1 {name=l31 lab=NREF,ref_mid}
+C {lab_pin.sym} 1620 -1180 0 1 {name=l32 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1860 -1180 0 0 {name=MNREF l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1880 -1210 0 1 {name=l33 lab=NREF}
+C {lab_pin.sym} 1840 -1180 0 0 {name=l34 lab=NREF}
+C {lab_pin.sym} 1880 -1150 0 1 {name=l35 lab=VSS}
+C {lab_pin.sym} 1880 -1180 0 1 {name=l36 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2120 -1180 0 0 {name=MPD_CMP l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2140 -1210 0 1 {name=l37 lab=CMP_OUT}
+C {lab_pin.sym} 2100 -1180 0 0 {name=l38 lab=NREF}
+C {lab_pin.sym} 2140 -1150 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 2140 -1180 0 1 {name=l40 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 -1180 0 0 {name=MPD_BIAS l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2400 -1210 0 1 {name=l41 lab=BIAS_SENSE}
+C {lab_pin.sym} 2360 -1180 0 0 {name=l42 lab=NREF}
+C {lab_pin.sym} 2400 -1150 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 2400 -1180 0 1 {name=l44 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -1010 0 0 {name=MBIAS l=5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -1040 0 1 {name=l45 lab=VDD}
+C {lab_pin.sym} 1580 -1010 0 0 {name=l46 lab=PG}
+C {lab_pin.sym} 1620 -980 0 1 {name=l47 lab=BIAS_SENSE}
+C {lab_pin.sym} 1620 -1010 0 1 {name=l48 lab=VDD}
+T {Logic levels from the ratioed nodes. Every logic gate is 1 um long: edges of a few ns are ample here,} 2660 -1350 0 0 0.22 0.22 {}
+T {and sharper ones drove the whole-reference transient into very small steps} 2660 -1328 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -1180 0 0 {name=MCMPAP l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 -1210 0 1 {name=l49 lab=VDD}
+C {lab_pin.sym} 2680 -1180 0 0 {name=l50 lab=CMP_OUT}
+C {lab_pin.sym} 2720 -1150 0 1 {name=l51 lab=CMP_B}
+C {lab_pin.sym} 2720 -1180 0 1 {name=l52 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2960 -1180 0 0 {name=MCMPAN l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2980 -1210 0 1 {name=l53 lab=CMP_B}
+C {lab_pin.sym} 2940 -1180 0 0 {name=l54 lab=CMP_OUT}
+C {lab_pin.sym} 2980 -1150 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 2980 -1180 0 1 {name=l56 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3220 -1180 0 0 {name=MCMPBP l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3240 -1210 0 1 {name=l57 lab=VDD}
+C {lab_pin.sym} 3200 -1180 0 0 {name=l58 lab=CMP_B}
+C {lab_pin.sym} 3240 -1150 0 1 {name=l59 lab=CMP_OK}
+C {lab_pin.sym} 3240 -1180 0 1 {name=l60 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3480 -1180 0 0 {name=MCMPBN l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3500 -1210 0 1 {name=l61 lab=CMP_OK}
+C {lab_pin.sym} 3460 -1180 0 0 {name=l62 lab=CMP_B}
+C {lab_pin.sym} 3500 -1150 0 1 {name=l63 lab=VSS}
+C {lab_pin.sym} 3500 -1180 0 1 {name=l64 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -1010 0 0 {name=MBIASAP l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 -1040 0 1 {name=l65 lab=VDD}
+C {lab_pin.sym} 2680 -1010 0 0 {name=l66 lab=BIAS_SENSE}
+C {lab_pin.sym} 2720 -980 0 1 {name=l67 lab=BIAS_B}
+C {lab_pin.sym} 2720 -1010 0 1 {name=l68 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2960 -1010 0 0 {name=MBIASAN l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2980 -1040 0 1 {name=l69 lab=BIAS_B}
+C {lab_pin.sym} 2940 -1010 0 0 {name=l70 lab=BIAS_SENSE}
+C {lab_pin.sym} 2980 -980 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 2980 -1010 0 1 {name=l72 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3220 -1010 0 0 {name=MBIASBP l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3240 -1040 0 1 {name=l73 lab=VDD}
+C {lab_pin.sym} 3200 -1010 0 0 {name=l74 lab=BIAS_B}
+C {lab_pin.sym} 3240 -980 0 1 {name=l75 lab=BIAS_OK}
+C {lab_pin.sym} 3240 -1010 0 1 {name=l76 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3480 -1010 0 0 {name=MBIASBN l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3500 -1040 0 1 {name=l77 lab=BIAS_OK}
+C {lab_pin.sym} 3460 -1010 0 0 {name=l78 lab=BIAS_B}
+C {lab_pin.sym} 3500 -980 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} 3500 -1010 0 1 {name=l80 lab=VSS}
+T {Tap select: VTAP_HI while READY is low, VTAP_LO once it is high, for 0.051 VA of hysteresis} -640 -790 0 0 0.22 0.22 {}
+T {Transmission gates, 0.5 um long to keep the off switch leakage far below the tap currents} -640 -768 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 -620 0 0 {name=MHIN l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -580 -650 0 1 {name=l81 lab=TAP}
+C {lab_pin.sym} -620 -620 0 0 {name=l82 lab=RDY_N}
+C {lab_pin.sym} -580 -590 0 1 {name=l83 lab=VTAP_HI}
+C {lab_pin.sym} -580 -620 0 1 {name=l84 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} -340 -620 0 0 {name=MHIP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -320 -650 0 1 {name=l85 lab=VTAP_HI}
+C {lab_pin.sym} -360 -620 0 0 {name=l86 lab=RDY}
+C {lab_pin.sym} -320 -590 0 1 {name=l87 lab=TAP}
+C {lab_pin.sym} -320 -620 0 1 {name=l88 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -80 -620 0 0 {name=MLON l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -60 -650 0 1 {name=l89 lab=TAP}
+C {lab_pin.sym} -100 -620 0 0 {name=l90 lab=RDY}
+C {lab_pin.sym} -60 -590 0 1 {name=l91 lab=VTAP_LO}
+C {lab_pin.sym} -60 -620 0 1 {name=l92 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 -620 0 0 {name=MLOP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 200 -650 0 1 {name=l93 lab=VTAP_LO}
+C {lab_pin.sym} 160 -620 0 0 {name=l94 lab=RDY_N}
+C {lab_pin.sym} 200 -590 0 1 {name=l95 lab=TAP}
+C {lab_pin.sym} 200 -620 0 1 {name=l96 lab=VDD}
+T {READY gate: RDY_B is low only with EN, the comparator, the bias check and VDET above the floor} 460 -790 0 0 0.22 0.22 {}
+T {MFLOOR 0.15 x 10 um against MWEAK: VDET floor near 0.3 V (0.26 V fast, 0.39 V slow)} 460 -768 0 0 0.22 0.22 {}
+T {MWEAK 1 x 20 um on PG: about 60 nA, live whenever the other three inputs are high} 460 -746 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -620 0 0 {name=MREN l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -650 0 1 {name=l97 lab=RDY_B}
+C {lab_pin.sym} 480 -620 0 0 {name=l98 lab=EN}
+C {lab_pin.sym} 520 -590 0 1 {name=l99 lab=rdy_s1}
+C {lab_pin.sym} 520 -620 0 1 {name=l100 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 -620 0 0 {name=MRCMP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 -650 0 1 {name=l101 lab=rdy_s1}
+C {lab_pin.sym} 740 -620 0 0 {name=l102 lab=CMP_OK}
+C {lab_pin.sym} 780 -590 0 1 {name=l103 lab=rdy_s2}
+C {lab_pin.sym} 780 -620 0 1 {name=l104 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 -620 0 0 {name=MRBIAS l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1040 -650 0 1 {name=l105 lab=rdy_s2}
+C {lab_pin.sym} 1000 -620 0 0 {name=l106 lab=BIAS_OK}
+C {lab_pin.sym} 1040 -590 0 1 {name=l107 lab=rdy_s3}
+C {lab_pin.sym} 1040 -620 0 1 {name=l108 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -620 0 0 {name=MFLOOR l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 -650 0 1 {name=l109 lab=rdy_s3}
+C {lab_pin.sym} 1260 -620 0 0 {name=l110 lab=VDET}
+C {lab_pin.sym} 1300 -590 0 1 {name=l111 lab=VSS}
+C {lab_pin.sym} 1300 -620 0 1 {name=l112 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -450 0 0 {name=MPEN l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -480 0 1 {name=l113 lab=VDD}
+C {lab_pin.sym} 480 -450 0 0 {name=l114 lab=EN}
+C {lab_pin.sym} 520 -420 0 1 {name=l115 lab=RDY_B}
+C {lab_pin.sym} 520 -450 0 1 {name=l116 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -450 0 0 {name=MPCMP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 -480 0 1 {name=l117 lab=VDD}
+C {lab_pin.sym} 740 -450 0 0 {name=l118 lab=CMP_OK}
+C {lab_pin.sym} 780 -420 0 1 {name=l119 lab=RDY_B}
+C {lab_pin.sym} 780 -450 0 1 {name=l120 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -450 0 0 {name=MPBIAS l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1040 -480 0 1 {name=l121 lab=VDD}
+C {lab_pin.sym} 1000 -450 0 0 {name=l122 lab=BIAS_OK}
+C {lab_pin.sym} 1040 -420 0 1 {name=l123 lab=RDY_B}
+C {lab_pin.sym} 1040 -450 0 1 {name=l124 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -450 0 0 {name=MWEAK l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 -480 0 1 {name=l125 lab=VDD}
+C {lab_pin.sym} 1260 -450 0 0 {name=l126 lab=PG}
+C {lab_pin.sym} 1300 -420 0 1 {name=l127 lab=RDY_B}
+C {lab_pin.sym} 1300 -450 0 1 {name=l128 lab=VDD}
+T {READY buffers, output stage sized for the 50 fF pin load} 1560 -790 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -620 0 0 {name=MRDYAP l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -650 0 1 {name=l129 lab=VDD}
+C {lab_pin.sym} 1580 -620 0 0 {name=l130 lab=RDY_B}
+C {lab_pin.sym} 1620 -590 0 1 {name=l131 lab=RDY}
+C {lab_pin.sym} 1620 -620 0 1 {name=l132 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1860 -620 0 0 {name=MRDYAN l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1880 -650 0 1 {name=l133 lab=RDY}
+C {lab_pin.sym} 1840 -620 0 0 {name=l134 lab=RDY_B}
+C {lab_pin.sym} 1880 -590 0 1 {name=l135 lab=VSS}
+C {lab_pin.sym} 1880 -620 0 1 {name=l136 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2120 -620 0 0 {name=MRDYBP l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2140 -650 0 1 {name=l137 lab=VDD}
+C {lab_pin.sym} 2100 -620 0 0 {name=l138 lab=RDY}
+C {lab_pin.sym} 2140 -590 0 1 {name=l139 lab=RDY_N}
+C {lab_pin.sym} 2140 -620 0 1 {name=l140 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 -620 0 0 {name=MRDYBN l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2400 -650 0 1 {name=l141 lab=RDY_N}
+C {lab_pin.sym} 2360 -620 0 0 {name=l142 lab=RDY}
+C {lab_pin.sym} 2400 -590 0 1 {name=l143 lab=VSS}
+C {lab_pin.sym} 2400 -620 0 1 {name=l144 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -450 0 0 {name=MOUTP l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -480 0 1 {name=l145 lab=VDD}
+C {lab_pin.sym} 1580 -450 0 0 {name=l146 lab=RDY_N}
+C {lab_pin.sym} 1620 -420 0 1 {name=l147 lab=READY}
+C {lab_pin.sym} 1620 -450 0 1 {name=l148 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1860 -450 0 0 {name=MOUTN l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1880 -480 0 1 {name=l149 lab=READY}
+C {lab_pin.sym} 1840 -450 0 0 {name=l150 lab=RDY_N}
+C {lab_pin.sym} 1880 -420 0 1 {name=l151 lab=VSS}
+C {lab_pin.sym} 1880 -450 0 1 {name=l152 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2120 -450 0 0 {name=MENIP l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2140 -480 0 1 {name=l153 lab=VDD}
+C {lab_pin.sym} 2100 -450 0 0 {name=l154 lab=EN}
+C {lab_pin.sym} 2140 -420 0 1 {name=l155 lab=EN_B}
+C {lab_pin.sym} 2140 -450 0 1 {name=l156 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 -450 0 0 {name=MENIN l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2400 -480 0 1 {name=l157 lab=EN_B}
+C {lab_pin.sym} 2360 -450 0 0 {name=l158 lab=EN}
+C {lab_pin.sym} 2400 -420 0 1 {name=l159 lab=VSS}
+C {lab_pin.sym} 2400 -450 0 1 {name=l160 lab=VSS}
+T {INJ = EN and not READY and not INJ_OFF, HOLD = INJ} 2660 -790 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -620 0 0 {name=MNOR1 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 -650 0 1 {name=l161 lab=VDD}
+C {lab_pin.sym} 2680 -620 0 0 {name=l162 lab=INJ_OFF}
+C {lab_pin.sym} 2720 -590 0 1 {name=l163 lab=inj_s1}
+C {lab_pin.sym} 2720 -620 0 1 {name=l164 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2960 -620 0 0 {name=MNOR2 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2980 -650 0 1 {name=l165 lab=inj_s1}
+C {lab_pin.sym} 2940 -620 0 0 {name=l166 lab=EN_B}
+C {lab_pin.sym} 2980 -590 0 1 {name=l167 lab=inj_s2}
+C {lab_pin.sym} 2980 -620 0 1 {name=l168 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3220 -620 0 0 {name=MNOR3 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3240 -650 0 1 {name=l169 lab=inj_s2}
+C {lab_pin.sym} 3200 -620 0 0 {name=l170 lab=RDY}
+C {lab_pin.sym} 3240 -590 0 1 {name=l171 lab=INJ}
+C {lab_pin.sym} 3240 -620 0 1 {name=l172 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3480 -620 0 0 {name=MNOR4 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3500 -650 0 1 {name=l173 lab=INJ}
+C {lab_pin.sym} 3460 -620 0 0 {name=l174 lab=INJ_OFF}
+C {lab_pin.sym} 3500 -590 0 1 {name=l175 lab=VSS}
+C {lab_pin.sym} 3500 -620 0 1 {name=l176 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -450 0 0 {name=MNOR5 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 -480 0 1 {name=l177 lab=INJ}
+C {lab_pin.sym} 2680 -450 0 0 {name=l178 lab=EN_B}
+C {lab_pin.sym} 2720 -420 0 1 {name=l179 lab=VSS}
+C {lab_pin.sym} 2720 -450 0 1 {name=l180 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2960 -450 0 0 {name=MNOR6 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2980 -480 0 1 {name=l181 lab=INJ}
+C {lab_pin.sym} 2940 -450 0 0 {name=l182 lab=RDY}
+C {lab_pin.sym} 2980 -420 0 1 {name=l183 lab=VSS}
+C {lab_pin.sym} 2980 -450 0 1 {name=l184 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3220 -450 0 0 {name=MHOLDAP l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3240 -480 0 1 {name=l185 lab=VDD}
+C {lab_pin.sym} 3200 -450 0 0 {name=l186 lab=INJ}
+C {lab_pin.sym} 3240 -420 0 1 {name=l187 lab=INJ_B}
+C {lab_pin.sym} 3240 -450 0 1 {name=l188 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3480 -450 0 0 {name=MHOLDAN l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3500 -480 0 1 {name=l189 lab=INJ_B}
+C {lab_pin.sym} 3460 -450 0 0 {name=l190 lab=INJ}
+C {lab_pin.sym} 3500 -420 0 1 {name=l191 lab=VSS}
+C {lab_pin.sym} 3500 -450 0 1 {name=l192 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -280 0 0 {name=MHOLDBP l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 -310 0 1 {name=l193 lab=VDD}
+C {lab_pin.sym} 2680 -280 0 0 {name=l194 lab=INJ_B}
+C {lab_pin.sym} 2720 -250 0 1 {name=l195 lab=HOLD}
+C {lab_pin.sym} 2720 -280 0 1 {name=l196 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2960 -280 0 0 {name=MHOLDBN l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2980 -310 0 1 {name=l197 lab=HOLD}
+C {lab_pin.sym} 2940 -280 0 0 {name=l198 lab=INJ_B}
+C {lab_pin.sym} 2980 -250 0 1 {name=l199 lab=VSS}
+C {lab_pin.sym} 2980 -280 0 1 {name=l200 lab=VSS}
+T {MINJ 0.3 x 16 um at VGS = VDD: 2.0 uA to 3.0 uA from PG at every corner, with PG anywhere from 0.5 V to VDD} -640 -230 0 0 0.22 0.22 {}
+T {MSKEW: three 0.15 x 40 um in series, 0.11 uA to 0.18 uA at the working VB, 33 mV to 53 mV across R2B in the start direction} -640 -208 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 -60 0 0 {name=MINJ l=16u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -580 -90 0 1 {name=l201 lab=PG}
+C {lab_pin.sym} -620 -60 0 0 {name=l202 lab=INJ}
+C {lab_pin.sym} -580 -30 0 1 {name=l203 lab=VSS}
+C {lab_pin.sym} -580 -60 0 1 {name=l204 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -340 -60 0 0 {name=MSKEW[2:0] l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -320 -90 0 1 {name=l205 lab=VB,skew[1:0]}
+C {lab_pin.sym} -360 -60 0 0 {name=l206 lab=INJ}
+C {lab_pin.sym} -320 -30 0 1 {name=l207 lab=skew[1:0],VSS}
+C {lab_pin.sym} -320 -60 0 1 {name=l208 lab=VSS}
+T {Kickback loads: CW_TAP 10 x 10 um (about 150 fF) and CVDET 6 x 6 um (about 55 fF) absorb the gate charge} 460 -230 0 0 0.22 0.22 {}
+T {that MTAP and MDET throw onto the resistor taps at a comparator edge. With 13 fF on TAP the transient} 460 -208 0 0 0.22 0.22 {}
+T {solver stopped at that edge at slow. CVDET with R3D is a time constant near 50 ns.} 460 -186 0 0 0.22 0.22 {}
+C {sg13g2_pr/cap_cmim.sym} 500 -60 0 0 {name=CW_TAP model=cap_cmim w=10.0e-6 l=10.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 500 -90 0 1 {name=l209 lab=TAP}
+C {lab_pin.sym} 500 -30 0 1 {name=l210 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 760 -60 0 0 {name=CVDET model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 760 -90 0 1 {name=l211 lab=VDET}
+C {lab_pin.sym} 760 -30 0 1 {name=l212 lab=VSS}
+T {Estimated wire loads until the block is drawn: 2 x 2 um (about 6 fF) for local nets,} 1560 -230 0 0 0.22 0.22 {}
+T {larger for CMP1, the READY gate node and the lines that leave the block} 1560 -208 0 0 0.22 0.22 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 -60 0 0 {name=CW_CMP1 model=cap_cmim w=3.0e-6 l=3.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 -90 0 1 {name=l213 lab=CMP1}
+C {lab_pin.sym} 1600 -30 0 1 {name=l214 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1860 -60 0 0 {name=CW_RDY_B model=cap_cmim w=3.0e-6 l=3.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1860 -90 0 1 {name=l215 lab=RDY_B}
+C {lab_pin.sym} 1860 -30 0 1 {name=l216 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2120 -60 0 0 {name=CW_INJ model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2120 -90 0 1 {name=l217 lab=INJ}
+C {lab_pin.sym} 2120 -30 0 1 {name=l218 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2380 -60 0 0 {name=CW_HOLD model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2380 -90 0 1 {name=l219 lab=HOLD}
+C {lab_pin.sym} 2380 -30 0 1 {name=l220 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1600 110 0 0 {name=CW_READY model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 80 0 1 {name=l221 lab=READY}
+C {lab_pin.sym} 1600 140 0 1 {name=l222 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1860 110 0 0 {name=CW_TAIL model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1860 80 0 1 {name=l223 lab=TAIL}
+C {lab_pin.sym} 1860 140 0 1 {name=l224 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2120 110 0 0 {name=CW_MIRROR model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2120 80 0 1 {name=l225 lab=MIRROR}
+C {lab_pin.sym} 2120 140 0 1 {name=l226 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2380 110 0 0 {name=CW_CMP_OUT model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2380 80 0 1 {name=l227 lab=CMP_OUT}
+C {lab_pin.sym} 2380 140 0 1 {name=l228 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1600 280 0 0 {name=CW_CMP_B model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 250 0 1 {name=l229 lab=CMP_B}
+C {lab_pin.sym} 1600 310 0 1 {name=l230 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1860 280 0 0 {name=CW_CMP_OK model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1860 250 0 1 {name=l231 lab=CMP_OK}
+C {lab_pin.sym} 1860 310 0 1 {name=l232 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2120 280 0 0 {name=CW_BIAS_SENSE model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2120 250 0 1 {name=l233 lab=BIAS_SENSE}
+C {lab_pin.sym} 2120 310 0 1 {name=l234 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2380 280 0 0 {name=CW_BIAS_B model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2380 250 0 1 {name=l235 lab=BIAS_B}
+C {lab_pin.sym} 2380 310 0 1 {name=l236 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1600 450 0 0 {name=CW_BIAS_OK model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 420 0 1 {name=l237 lab=BIAS_OK}
+C {lab_pin.sym} 1600 480 0 1 {name=l238 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1860 450 0 0 {name=CW_NREF model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1860 420 0 1 {name=l239 lab=NREF}
+C {lab_pin.sym} 1860 480 0 1 {name=l240 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2120 450 0 0 {name=CW_RDY model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2120 420 0 1 {name=l241 lab=RDY}
+C {lab_pin.sym} 2120 480 0 1 {name=l242 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2380 450 0 0 {name=CW_RDY_N model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2380 420 0 1 {name=l243 lab=RDY_N}
+C {lab_pin.sym} 2380 480 0 1 {name=l244 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1600 620 0 0 {name=CW_EN_B model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 590 0 1 {name=l245 lab=EN_B}
+C {lab_pin.sym} 1600 650 0 1 {name=l246 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1860 620 0 0 {name=CW_INJ_B model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1860 590 0 1 {name=l247 lab=INJ_B}
+C {lab_pin.sym} 1860 650 0 1 {name=l248 lab=VSS}
+C {iopin.sym} -900 -1300 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -900 -1280 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -900 -1260 0 0 {name=p3 lab=EN}
+C {iopin.sym} -900 -1240 0 0 {name=p4 lab=INJ_OFF}
+C {iopin.sym} -900 -1220 0 0 {name=p5 lab=VDET}
+C {iopin.sym} -900 -1200 0 0 {name=p6 lab=VTAP_HI}
+C {iopin.sym} -900 -1180 0 0 {name=p7 lab=VTAP_LO}
+C {iopin.sym} -900 -1160 0 0 {name=p8 lab=VB}
+C {iopin.sym} -900 -1140 0 0 {name=p9 lab=PG}
+C {iopin.sym} -900 -1120 0 0 {name=p10 lab=HOLD}
+C {iopin.sym} -900 -1100 0 0 {name=p11 lab=READY}
