@@ -43,7 +43,7 @@ meas tran vdet_down find v(vdet) when v(ready)=v(half) fall=1
 meas tran va_v find v(va) at=1u
 meas tran tap_hi_v find v(vtap_hi) at=1u
 meas tran tap_lo_v find v(vtap_lo) at=1u
-echo "va = $&va_v, VTAP_HI = $&tap_hi_v, VTAP_LO = $&tap_lo_v"
+echo "levels at 1 us: VA $&va_v V, VTAP_HI $&tap_hi_v V, VTAP_LO $&tap_lo_v V"
 if vdet_up gt 0
   echo "rise_v = $&vdet_up"
 end

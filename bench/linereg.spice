@@ -22,8 +22,10 @@ rtest test 0 100meg
 cready ready 0 50f
 
 
+* Limit the step to 0.1 us. With 0.5 us the start-up at slow, -20 C stops on a too
+* small time step in the bipolars just after the ramp.
 .save v(vref) v(ready)
-.tran 0.1u 160u 0 0.5u
+.tran 0.1u 160u 0 0.1u
 
 .control
 run
@@ -34,14 +36,29 @@ if tend lt 159.9e-6
   echo "error: the transient stopped at $&tend s"
   quit 1
 end
+
+* Preset every measure so that one that fails keeps an impossible value
+let vlow = -1
+let vhigh = -1
+let rdylow = -1
+let rdyhigh = -1
 meas tran vlow avg v(vref) from=70u to=80u
 meas tran vhigh avg v(vref) from=150u to=160u
-meas tran rdy find v(ready) at=159u
-let line = abs(vhigh - vlow)*1000
-if rdy lt 0.66
-  echo "error: READY is low at the end, so the reference is not running"
+meas tran rdylow find v(ready) at=79u
+meas tran rdyhigh find v(ready) at=159u
+
+* Check the working state on both sides of the step
+if rdylow lt 0.54 or rdyhigh lt 0.66
+  echo "error: READY is $&rdylow V before the step and $&rdyhigh V at the end, so the reference is not running"
   quit 1
 end
+if vlow lt 0.54 or vlow gt 0.66 or vhigh lt 0.54 or vhigh gt 0.66
+  echo "error: VREF is $&vlow V before the step and $&vhigh V after it, outside 0.54 to 0.66 V"
+  quit 1
+end
+echo "working state: VREF $&vlow V at 1.08 V and $&vhigh V at 1.32 V, READY high on both"
+
+let line = abs(vhigh - vlow)*1000
 echo "vref_low_v = $&vlow"
 echo "vref_high_v = $&vhigh"
 echo "line_mv = $&line"

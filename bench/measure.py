@@ -10,6 +10,17 @@ class MeasureError(Exception):
     pass
 
 
+# Working state of the reference, 10 % around 0.6 V
+VREF_LOW = 0.54
+VREF_HIGH = 0.66
+VDET_AGREEMENT = 1e-3
+
+# Temperature sweep of the tempco bench
+TEMPCO_FROM = -20.0
+TEMPCO_TO = 110.0
+TEMPCO_POINTS = 27
+
+
 # Reading ngspice tables
 
 def read_table(path, columns):
@@ -178,25 +189,59 @@ def en_pulse(folder):
     return {"restart_us": restart * 1e6, "ready_stale_count": stale}
 
 
+def working_state(vref, vdet, ready, supply):
+    """Reject an operating point that is not the running reference.
+
+    The zero-current state has VREF near 0 V and READY low. VDET is an unfiltered
+    copy of VREF, so the two differ only while the VREF filter still charges, which
+    is what a transient operating point that has not settled leaves behind.
+    """
+    if not VREF_LOW <= vref <= VREF_HIGH:
+        raise MeasureError(f"VREF is {vref:g} V, outside {VREF_LOW:g} to {VREF_HIGH:g} V, "
+                           f"so the reference is not in its working state")
+    if ready < supply / 2:
+        raise MeasureError(f"READY is {ready:g} V with the supply at {supply:g} V, "
+                           f"so the detector does not see a working core")
+    if abs(vref - vdet) > VDET_AGREEMENT:
+        raise MeasureError(f"VREF {vref:g} V and VDET {vdet:g} V differ by more than "
+                           f"{VDET_AGREEMENT * 1e3:g} mV, so the operating point has not settled")
+
+
 def tempco(folder):
     table = read_table(os.path.join(folder, "tempco.dat"),
-                       ["temp-sweep", "v(vref)", "v(ready)", "v(vdd)"])
-    vref, ready, supply = table["v(vref)"], table["v(ready)"], table["v(vdd)"]
-    if min(vref) < 0.45:
-        raise MeasureError(f"VREF falls to {min(vref):g} V, so the reference left its working state")
-    if any(r < s / 2 for r, s in zip(ready, supply)):
-        raise MeasureError("READY falls during the sweep")
+                       ["temp-sweep", "v(vref)", "v(xdut.vdet)", "v(ready)", "v(vdd)"])
+    temperatures, vref = table["temp-sweep"], table["v(vref)"]
+
+    # Check the table holds every temperature of the sweep
+    if (len(temperatures) != TEMPCO_POINTS or abs(temperatures[0] - TEMPCO_FROM) > 1e-6
+            or abs(temperatures[-1] - TEMPCO_TO) > 1e-6):
+        raise MeasureError(f"the sweep holds {len(temperatures)} points from {temperatures[0]:g} "
+                           f"to {temperatures[-1]:g} C, not {TEMPCO_POINTS} from "
+                           f"{TEMPCO_FROM:g} to {TEMPCO_TO:g} C")
+
+    # Check every point is the working state
+    for temperature, values in zip(temperatures, zip(vref, table["v(xdut.vdet)"],
+                                                     table["v(ready)"], table["v(vdd)"])):
+        try:
+            working_state(*values)
+        except MeasureError as error:
+            raise MeasureError(f"at {temperature:g} C: {error}")
+    print(f"working state at all {len(temperatures)} temperatures: VREF {min(vref):.5f} to "
+          f"{max(vref):.5f} V, READY high")
     return {"vref_min_v": min(vref), "vref_max_v": max(vref),
-            "tc_ppm": box_tc_ppm(table["temp-sweep"], vref)}
+            "tc_ppm": box_tc_ppm(temperatures, vref)}
 
 
 def psrr(folder):
     table = read_table(os.path.join(folder, "psrr.dat"),
-                       ["frequency", "rejection", "vref_op", "ready_op", "vdd_op"])
+                       ["frequency", "rejection", "vref_op", "vdet_op", "ready_op", "vdd_op"])
     frequency, rejection = table["frequency"], table["rejection"]
-    if table["vref_op"][0] < 0.45 or table["ready_op"][0] < table["vdd_op"][0] / 2:
-        raise MeasureError(f"the operating point is not the working state "
-                           f"(VREF {table['vref_op'][0]:g} V, READY {table['ready_op'][0]:g} V)")
+    vref, vdet, ready, supply = (table[name][0] for name in ("vref_op", "vdet_op", "ready_op", "vdd_op"))
+    working_state(vref, vdet, ready, supply)
+    print(f"working state: VREF {vref:.5f} V, VDET {vdet:.5f} V, READY {ready:.3f} V")
+    if frequency[0] > 10 or frequency[-1] < 1e6:
+        raise MeasureError(f"the sweep covers {frequency[0]:g} to {frequency[-1]:g} Hz, "
+                           f"not 10 Hz to 1 MHz")
     return {"psrr_lf_db": worst_below(frequency, rejection, 10e3),
             "psrr_100k_db": interpolate(frequency, rejection, 100e3),
             "psrr_1m_db": interpolate(frequency, rejection, 1e6)}

@@ -29,7 +29,7 @@ rtest test 0 100meg
 cready ready 0 50f
 
 .save v(vref) v(ready) v(supply) v(ramp_us) i(vsup)
-.tran 0.1u {t_stop} 0 1u
+.tran 0.1u {t_stop} 0 0.25u
 
 * Write the waveforms for bench/measure.py
 .control

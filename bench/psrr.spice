@@ -20,25 +20,32 @@ ctest test 0 20p
 rtest test 0 100meg
 cready ready 0 50f
 
-* Working state hints. A DC solve can land in the zero-current state, so the
-* operating point is printed and the measure rejects a dead one.
-.nodeset v(xdut.pg)={vdd-0.5} v(xdut.va)=0.62 v(xdut.vb)=0.62 v(vref)=0.6 v(xdut.vdet)=0.6
-.nodeset v(ready)={vdd} v(xdut.hold)=0
+* Take the operating point from a power-up. The DC solver is not trusted here: gmin
+* stepping lands in a state with the legs fully on at the fast corner, and source
+* stepping fails at the slow and fast corners. ngspice's transient operating point
+* applies the supply as a step and lets the part settle for 100 us, more than 30 VREF
+* time constants. A 10 us supply ramp there stops on a too small time step at the slow
+* corner. The AC sweep repeats the same power-up for its own operating point.
+.option klu
 
-* Write the rejection for bench/measure.py
+* Write the rejection for bench/measure.py, never leaving an older table behind
 .control
+shell rm -f psrr.dat
+optran 0 0 0 100n 100u 0
 op
 let op_vref = v(vref)
+let op_vdet = v(xdut.vdet)
 let op_ready = v(ready)
 let op_vdd = v(vdd)
 ac dec 20 1 10meg
 let rejection = -db(v(vref))
 let vref_op = 0*rejection + op1.op_vref
+let vdet_op = 0*rejection + op1.op_vdet
 let ready_op = 0*rejection + op1.op_ready
 let vdd_op = 0*rejection + op1.op_vdd
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata psrr.dat rejection vref_op ready_op vdd_op
+wrdata psrr.dat rejection vref_op vdet_op ready_op vdd_op
 .endc
 .end

@@ -2,7 +2,8 @@
 
 .include spice/arcrest.spice
 
-vsup supply 0 {vdd}
+* Supply: ramp to the corner's supply in 10 us, then hold
+vsup supply 0 pwl(0 0 10u {vdd} 70u {vdd})
 rsup supply vdd 1
 
 * EN on the supply, other inputs low, each through 1 kOhm
@@ -20,19 +21,39 @@ ctest test 0 20p
 rtest test 0 100meg
 cready ready 0 50f
 
-* Working state hints. A DC solve can land in the zero-current state, which the
-* measure rejects by its VREF and READY checks.
-.nodeset v(xdut.pg)={vdd-0.5} v(xdut.va)=0.62 v(xdut.vb)=0.62 v(vref)=0.6 v(xdut.vdet)=0.6
-.nodeset v(ready)={vdd} v(xdut.hold)=0
+* Take each point from a power-up transient, not from a DC solve. The DC solver is not
+* trusted here: gmin stepping lands in a state with the legs fully on at the fast corner,
+* source stepping fails at -20 C and at the fast corner, and a .dc temp sweep continued
+* from one point drifts by up to 4 mV from the true solution. VREF is averaged over
+* 65 us to 70 us, more than 20 VREF time constants after the ramp.
+*
+* Use KLU and steps of at most 50 ns. With the sparse solver the start-up stops on a too
+* small time step in Q1 during the ramp at tt, 10 C, and with KLU and 80 ns steps it
+* stops in Q2 just after the ramp at the slow corner, -20 C.
+.option klu
+.save v(vref) v(xdut.vdet) v(ready) v(vdd)
 
-.dc temp -20 110 5
-
-* Write the sweep for bench/measure.py
+* Write one row per temperature for bench/measure.py, never leaving an older table behind
 .control
-run
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-wrdata tempco.dat v(vref) v(ready) v(vdd)
+shell rm -f tempco.dat
+echo "temp-sweep v(vref) v(xdut.vdet) v(ready) v(vdd)" > tempco.dat
+foreach temperature -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110
+  option temp=$temperature
+  setplot const
+  destroy all
+
+  * Preset impossible values, kept if a measure fails
+  let vref_end = -1
+  let vdet_end = -1
+  let ready_end = -1
+  let supply_end = -1
+  tran 0.05u 70u 0 0.05u
+  meas tran vref_end avg v(vref) from=65u to=70u
+  meas tran vdet_end avg v(xdut.vdet) from=65u to=70u
+  meas tran ready_end find v(ready) at=70u
+  meas tran supply_end find v(vdd) at=70u
+  echo "$temperature $&vref_end $&vdet_end $&ready_end $&supply_end" >> tempco.dat
+  echo "at $temperature C: VREF $&vref_end V, VDET $&vdet_end V, READY $&ready_end V"
+end
 .endc
 .end

@@ -191,26 +191,86 @@ class EnablePulses(unittest.TestCase):
 
 
 class Rejection(unittest.TestCase):
-    def test_psrr(self):
-        frequency = [10 ** (k / 20) for k in range(141)]
+    columns = ["frequency", "rejection", "vref_op", "vdet_op", "ready_op", "vdd_op"]
+    frequency = [10 ** (k / 20) for k in range(141)]
+
+    def run_psrr(self, folder, operating_point, frequency=None):
+        frequency = self.frequency if frequency is None else frequency
         rejection = [60 - 20 * math.log10(1 + f / 5e3) for f in frequency]
+        write_table(folder, "psrr.dat", self.columns,
+                    [(f, r) + operating_point for f, r in zip(frequency, rejection)])
+        return measure.psrr(folder)
+
+    def test_psrr(self):
         with tempfile.TemporaryDirectory() as folder:
-            columns = ["frequency", "rejection", "vref_op", "ready_op", "vdd_op"]
-            write_table(folder, "psrr.dat", columns,
-                        [(f, r, 0.6, 1.2, 1.2) for f, r in zip(frequency, rejection)])
-            figures = measure.psrr(folder)
-            write_table(folder, "psrr.dat", columns,
-                        [(f, r, 0.002, 0.0, 1.2) for f, r in zip(frequency, rejection)])
-            with self.assertRaises(measure.MeasureError):
-                measure.psrr(folder)
+            figures = self.run_psrr(folder, (0.6, 0.6, 1.2, 1.2))
         self.assertAlmostEqual(figures["psrr_lf_db"], 60 - 20 * math.log10(3), delta=0.01)
         self.assertAlmostEqual(figures["psrr_100k_db"], 60 - 20 * math.log10(21), delta=0.05)
+        self.assertAlmostEqual(figures["psrr_1m_db"], 60 - 20 * math.log10(201), delta=0.05)
+
+    def test_psrr_rejects_zero_state(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(measure.MeasureError):
+                self.run_psrr(folder, (0.002, 0.002, 0.0, 1.2))
+
+    def test_psrr_rejects_ready_low(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(measure.MeasureError):
+                self.run_psrr(folder, (0.6, 0.6, 0.1, 1.2))
+
+    def test_psrr_rejects_unsettled_point(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(measure.MeasureError):
+                self.run_psrr(folder, (0.598, 0.596, 1.2, 1.2))
+
+    def test_psrr_rejects_short_sweep(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(measure.MeasureError):
+                self.run_psrr(folder, (0.6, 0.6, 1.2, 1.2), self.frequency[:100])
+
+    def test_psrr_rejects_missing_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(measure.MeasureError):
+                measure.psrr(folder)
+
+
+class Tempco(unittest.TestCase):
+    columns = ["temp-sweep", "v(vref)", "v(xdut.vdet)", "v(ready)", "v(vdd)"]
+    temperatures = [-20 + 5 * k for k in range(27)]
+
+    def run_tempco(self, folder, rows):
+        write_table(folder, "tempco.dat", self.columns, rows)
+        return measure.tempco(folder)
+
+    def test_tempco(self):
+        vref = [0.6 * (1 + 20e-6 * (t - 45)) for t in self.temperatures]
+        with tempfile.TemporaryDirectory() as folder:
+            figures = self.run_tempco(folder, [(t, v, v, 1.2, 1.2) for t, v in zip(self.temperatures, vref)])
+        self.assertAlmostEqual(figures["tc_ppm"], 20.0, delta=0.01)
+        self.assertAlmostEqual(figures["vref_min_v"], min(vref))
 
     def test_tempco_rejects_zero_state(self):
-        temperatures = [-20 + 5 * k for k in range(27)]
+        rows = [(t, 0.6 if t < 50 else 0.01, 0.6 if t < 50 else 0.01, 1.2, 1.2) for t in self.temperatures]
         with tempfile.TemporaryDirectory() as folder:
-            rows = [(t, 0.6 if t < 50 else 0.01, 1.2, 1.2) for t in temperatures]
-            write_table(folder, "tempco.dat", ["temp-sweep", "v(vref)", "v(ready)", "v(vdd)"], rows)
+            with self.assertRaises(measure.MeasureError):
+                self.run_tempco(folder, rows)
+
+    def test_tempco_rejects_ready_low(self):
+        rows = [(t, 0.6, 0.6, 0.0 if t == 110 else 1.2, 1.2) for t in self.temperatures]
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(measure.MeasureError):
+                self.run_tempco(folder, rows)
+
+    def test_tempco_rejects_short_sweep(self):
+        rows = [(t, 0.6, 0.6, 1.2, 1.2) for t in self.temperatures if t <= 50]
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(measure.MeasureError):
+                self.run_tempco(folder, rows)
+
+    def test_tempco_rejects_garbled_table(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with open(os.path.join(folder, "tempco.dat"), "w") as handle:
+                handle.write(" ".join(self.columns) + "\n-20 0.6 0.6 1.2\n-15 0.6 nan 1.2 1.2\n")
             with self.assertRaises(measure.MeasureError):
                 measure.tempco(folder)
 

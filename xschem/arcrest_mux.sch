@@ -4,15 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {Isolation strings: 530 unit segments each, about 1.0 MOhm. The 20 pF pin then pulls at most 0.6 uA from a loop node} -600 -560 0 0 0.25 0.25 {}
-T {Place both strings at the core, so the long route to the gates hangs on the isolated side and not on VPTAT or VA} -600 -530 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -500 -400 0 0 {name=R_ISO_PTAT[529:0] w=1.2e-6 l=8.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -500 -430 0 0 {name=l1 lab=VPTAT,ptat_string[528:0]}
-C {lab_pin.sym} -500 -370 0 0 {name=l2 lab=ptat_string[528:0],ptat_iso}
-C {sg13g2_pr/rppd.sym} -500 -100 0 0 {name=R_ISO_VBE[529:0] w=1.2e-6 l=8.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -500 -130 0 0 {name=l3 lab=VBE,vbe_string[528:0]}
-C {lab_pin.sym} -500 -70 0 0 {name=l4 lab=vbe_string[528:0],vbe_iso}
-T {Gates: L=0.5u keeps the off leakage at fast, 110 C well under 0.1 nA. The 1 MOhm strings hide the on-resistance} -300 -560 0 0 0.25 0.25 {}
+T {Isolation resistors: 18 segments of 0.5 x 110 um each, 56 kOhm a segment and 1.0 MOhm in all (0.92 to 1.10 MOhm over the corners). With the 20 pF pin they give a 20 us time constant, so TEST settles within the 150 us reading and the 100 MOhm meter costs about 1 %. The pin still pulls up to 0.63 uA from a loop node at the select edge. They need no matching, so long segments keep the device count low} -600 -560 0 0 0.25 0.25 {}
+T {Place both resistors and MP_VBE at the core, so the long route to TEST hangs on the isolated side and not on VPTAT or VA} -600 -500 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -500 -400 0 0 {name=R_ISO_PTAT[17:0] w=0.5e-6 l=110e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -500 -430 0 0 {name=l1 lab=VPTAT,ptat_string[16:0]}
+C {lab_pin.sym} -500 -370 0 0 {name=l2 lab=ptat_string[16:0],ptat_iso}
+C {sg13g2_pr/rppd.sym} -500 -100 0 0 {name=R_ISO_VBE[17:0] w=0.5e-6 l=110e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -500 -130 0 0 {name=l3 lab=vbe_sw,vbe_string[16:0]}
+C {lab_pin.sym} -500 -70 0 0 {name=l4 lab=vbe_string[16:0],TEST}
+T {PTAT gate: L=0.5u, and the 1 MOhm resistor hides the on-resistance. MN_PTAT carries the reading, because no PMOS passes VPTAT (about 50 mV)} -300 -560 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 -400 0 0 {name=MN_PTAT l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -430 0 0 {name=l5 lab=TEST}
 C {lab_pin.sym} -220 -400 0 0 {name=l6 lab=S_PTAT}
@@ -23,22 +23,23 @@ C {lab_pin.sym} -30 -430 0 0 {name=l9 lab=ptat_iso}
 C {lab_pin.sym} -70 -400 0 0 {name=l10 lab=s_ptat_b}
 C {lab_pin.sym} -30 -370 0 0 {name=l11 lab=TEST}
 C {lab_pin.sym} -30 -400 0 0 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -100 0 0 {name=MN_VBE l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -180 -130 0 0 {name=l13 lab=TEST}
-C {lab_pin.sym} -220 -100 0 0 {name=l14 lab=S_VBE}
-C {lab_pin.sym} -180 -70 0 0 {name=l15 lab=vbe_iso}
-C {lab_pin.sym} -180 -100 0 0 {name=l16 lab=VSS}
+T {MP_VBE alone, at the VA end of R_ISO_VBE. Its source sits on VA, so it conducts at once with TEST at 0 V. Off, with its gate at VDD, its channel current is negligible. An NMOS gate on the TEST side leaked 1.1 nA at fast, 110 C and raised the VPTAT reading by 2.2 mV. W=2u keeps the on-resistance at 13 to 37 kOhm} -300 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -50 -100 0 0 {name=MP_VBE l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -30 -130 0 0 {name=l17 lab=vbe_iso}
+C {lab_pin.sym} -30 -130 0 0 {name=l17 lab=VBE}
 C {lab_pin.sym} -70 -100 0 0 {name=l18 lab=s_vbe_b}
-C {lab_pin.sym} -30 -70 0 0 {name=l19 lab=TEST}
+C {lab_pin.sym} -30 -70 0 0 {name=l19 lab=vbe_sw}
 C {lab_pin.sym} -30 -100 0 0 {name=l20 lab=VDD}
-T {VREF gate: direct, 4u and 8u so its on-resistance stays near 5 kOhm at 0.6 V, small against 160 kOhm} -300 130 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 200 0 0 {name=MN_VREF l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {VREF gate: direct. MP_VREF W=4u gives 8 to 14 kOhm near VREF and at most 36 kOhm with TEST at 0 V, small against the 160 kOhm VREF leg. MN_VREF_A and MN_VREF_B in series halve the off leakage into TEST at fast, 110 C (0.56 nA against 1.19 nA for one device)} -300 130 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 200 0 0 {name=MN_VREF_A l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 170 0 0 {name=l21 lab=TEST}
 C {lab_pin.sym} -220 200 0 0 {name=l22 lab=S_VREF}
-C {lab_pin.sym} -180 230 0 0 {name=l23 lab=VREF}
+C {lab_pin.sym} -180 230 0 0 {name=l23 lab=vref_mid}
 C {lab_pin.sym} -180 200 0 0 {name=l24 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 300 0 0 {name=MN_VREF_B l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 270 0 0 {name=l67 lab=vref_mid}
+C {lab_pin.sym} -220 300 0 0 {name=l68 lab=S_VREF}
+C {lab_pin.sym} -180 330 0 0 {name=l69 lab=VREF}
+C {lab_pin.sym} -180 300 0 0 {name=l70 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -50 200 0 0 {name=MP_VREF l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -30 170 0 0 {name=l25 lab=VREF}
 C {lab_pin.sym} -70 200 0 0 {name=l26 lab=s_vref_b}
@@ -80,12 +81,12 @@ T {CW_TEST: 6 x 6 um, 55 fF, the run from the gates to the TEST pad} 500 -530 0 
 C {sg13g2_pr/cap_cmim.sym} 600 -400 0 0 {name=CW_TEST model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -430 0 0 {name=l53 lab=TEST}
 C {lab_pin.sym} 600 -370 0 0 {name=l54 lab=VSS}
-T {CW_PTAT_ISO, CW_VBE_ISO: 4 x 4 um, 25 fF, the route from the strings at the core to the gates} 500 -300 0 0 0.25 0.25 {}
+T {CW_PTAT_ISO, CW_VBE_ISO: 4 x 4 um, 25 fF, the route from the resistors at the core to the gates and TEST} 500 -300 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -200 0 0 {name=CW_PTAT_ISO model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -230 0 0 {name=l55 lab=ptat_iso}
 C {lab_pin.sym} 600 -170 0 0 {name=l56 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 700 -200 0 0 {name=CW_VBE_ISO model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 700 -230 0 0 {name=l57 lab=vbe_iso}
+C {lab_pin.sym} 700 -230 0 0 {name=l57 lab=TEST}
 C {lab_pin.sym} 700 -170 0 0 {name=l58 lab=VSS}
 T {CW_VREF: 4 x 4 um, 25 fF, the branch from the VREF output line to the gate} 500 -100 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CW_VREF model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}

@@ -138,9 +138,9 @@ C {lab_pin.sym} 200 -650 0 1 {name=l93 lab=VTAP_LO}
 C {lab_pin.sym} 160 -620 0 0 {name=l94 lab=RDY_N}
 C {lab_pin.sym} 200 -590 0 1 {name=l95 lab=TAP}
 C {lab_pin.sym} 200 -620 0 1 {name=l96 lab=VDD}
-T {READY gate: RDY_B is low only with EN, the comparator, the bias check and VDET above the floor} 460 -790 0 0 0.22 0.22 {}
-T {MFLOOR 0.15 x 10 um against MWEAK: VDET floor near 0.3 V (0.26 V fast, 0.39 V slow)} 460 -768 0 0 0.22 0.22 {}
-T {MWEAK 1 x 20 um on PG: about 60 nA, live whenever the other three inputs are high} 460 -746 0 0 0.22 0.22 {}
+T {READY gate: RDY_B is low only with EN, the comparator, the bias check, the supply check and VDET above the floor} 460 -790 0 0 0.22 0.22 {}
+T {MFLOOR 0.15 x 10 um against MWEAK: READY needs VDET above about one NMOS threshold} 460 -768 0 0 0.22 0.22 {}
+T {MWEAK 0.3 x 20 um on PG, about 20 nA. At 1 x 20 um RDY_B sat near 0.2 V at fast, 0.67 V, and READY bounced at release} 460 -746 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -620 0 0 {name=MREN l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -650 0 1 {name=l97 lab=RDY_B}
 C {lab_pin.sym} 480 -620 0 0 {name=l98 lab=EN}
@@ -157,7 +157,7 @@ C {lab_pin.sym} 1000 -620 0 0 {name=l106 lab=BIAS_OK}
 C {lab_pin.sym} 1040 -590 0 1 {name=l107 lab=rdy_s3}
 C {lab_pin.sym} 1040 -620 0 1 {name=l108 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -620 0 0 {name=MFLOOR l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 -650 0 1 {name=l109 lab=rdy_s3}
+C {lab_pin.sym} 1300 -650 0 1 {name=l109 lab=rdy_s4}
 C {lab_pin.sym} 1260 -620 0 0 {name=l110 lab=VDET}
 C {lab_pin.sym} 1300 -590 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 1300 -620 0 1 {name=l112 lab=VSS}
@@ -176,7 +176,7 @@ C {lab_pin.sym} 1040 -480 0 1 {name=l121 lab=VDD}
 C {lab_pin.sym} 1000 -450 0 0 {name=l122 lab=BIAS_OK}
 C {lab_pin.sym} 1040 -420 0 1 {name=l123 lab=RDY_B}
 C {lab_pin.sym} 1040 -450 0 1 {name=l124 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -450 0 0 {name=MWEAK l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -450 0 0 {name=MWEAK l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 -480 0 1 {name=l125 lab=VDD}
 C {lab_pin.sym} 1260 -450 0 0 {name=l126 lab=PG}
 C {lab_pin.sym} 1300 -420 0 1 {name=l127 lab=RDY_B}
@@ -361,3 +361,112 @@ C {iopin.sym} -900 -1160 0 0 {name=p8 lab=VB}
 C {iopin.sym} -900 -1140 0 0 {name=p9 lab=PG}
 C {iopin.sym} -900 -1120 0 0 {name=p10 lab=HOLD}
 C {iopin.sym} -900 -1100 0 0 {name=p11 lab=READY}
+T {Supply check: READY also needs VDD above 1.2 VA, with VA raised by the injector (about 0.84 V typical, 0.93 V slow)} -640 640 0 0 0.22 0.22 {}
+T {Below that the amplifier cannot hold the loop, and on a slow ramp the core collapsed after each release and the injector fired again} -640 662 0 0 0.22 0.22 {}
+T {SUPTAP = 10/16 VDD against VTAP_HI = 0.75 VA, with VTAP_HI on the input side so an unbiased check reads not OK} -640 684 0 0 0.22 0.22 {}
+T {RDIV 16 x (0.5 x 160 um) rppd, about 1.3 MOhm: 0.9 uA at 1.2 V, switched off with EN} -640 706 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 800 0 0 {name=MDIVEN l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -580 770 0 1 {name=l301 lab=VDD}
+C {lab_pin.sym} -620 800 0 0 {name=l302 lab=EN_B}
+C {lab_pin.sym} -580 830 0 1 {name=l303 lab=DIV_TOP}
+C {lab_pin.sym} -580 800 0 1 {name=l304 lab=VDD}
+C {sg13g2_pr/rppd.sym} -340 800 0 0 {name=RDIV_TOP[5:0] w=0.5e-6 l=160e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -340 770 0 0 {name=l305 lab=DIV_TOP,div_top[4:0]}
+C {lab_pin.sym} -340 830 0 0 {name=l306 lab=div_top[4:0],SUPTAP}
+C {sg13g2_pr/rppd.sym} -80 800 0 0 {name=RDIV_BOT[9:0] w=0.5e-6 l=160e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -80 770 0 0 {name=l307 lab=SUPTAP,div_bot[8:0]}
+C {lab_pin.sym} -80 830 0 0 {name=l308 lab=div_bot[8:0],VSS}
+T {MSTAIL 1 x 10 um on PG like MTAIL. Pair 4 x 2 um: offset of a few mV is small against the 0.15 V margin at slow} 180 640 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 800 0 0 {name=MSTAIL l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 200 770 0 1 {name=l309 lab=VDD}
+C {lab_pin.sym} 160 800 0 0 {name=l310 lab=PG}
+C {lab_pin.sym} 200 830 0 1 {name=l311 lab=STAIL}
+C {lab_pin.sym} 200 800 0 1 {name=l312 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 800 0 0 {name=MSIN l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 770 0 1 {name=l313 lab=STAIL}
+C {lab_pin.sym} 420 800 0 0 {name=l314 lab=VTAP_HI}
+C {lab_pin.sym} 460 830 0 1 {name=l315 lab=SUP1}
+C {lab_pin.sym} 460 800 0 1 {name=l316 lab=STAIL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 800 0 0 {name=MSREF l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 770 0 1 {name=l317 lab=STAIL}
+C {lab_pin.sym} 680 800 0 0 {name=l318 lab=SUPTAP}
+C {lab_pin.sym} 720 830 0 1 {name=l319 lab=SMIR}
+C {lab_pin.sym} 720 800 0 1 {name=l320 lab=STAIL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 800 0 0 {name=MSMIR l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 770 0 1 {name=l321 lab=SMIR}
+C {lab_pin.sym} 940 800 0 0 {name=l322 lab=SMIR}
+C {lab_pin.sym} 980 830 0 1 {name=l323 lab=VSS}
+C {lab_pin.sym} 980 800 0 1 {name=l324 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 800 0 0 {name=MSMIRO l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1240 770 0 1 {name=l325 lab=SUP1}
+C {lab_pin.sym} 1200 800 0 0 {name=l326 lab=SMIR}
+C {lab_pin.sym} 1240 830 0 1 {name=l327 lab=VSS}
+C {lab_pin.sym} 1240 800 0 1 {name=l328 lab=VSS}
+T {Second stage as in the level comparator. MPU_SUP 0.15 x 40 um holds SUP_OUT high (not OK) until the check is biased} 1560 640 0 0 0.22 0.22 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 800 0 0 {name=MSGAIN l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 770 0 1 {name=l329 lab=SUP_OUT}
+C {lab_pin.sym} 1540 800 0 0 {name=l330 lab=SUP1}
+C {lab_pin.sym} 1580 830 0 1 {name=l331 lab=VSS}
+C {lab_pin.sym} 1580 800 0 1 {name=l332 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 800 0 0 {name=MSSRC l=5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1840 770 0 1 {name=l333 lab=VDD}
+C {lab_pin.sym} 1800 800 0 0 {name=l334 lab=PG}
+C {lab_pin.sym} 1840 830 0 1 {name=l335 lab=SUP_OUT}
+C {lab_pin.sym} 1840 800 0 1 {name=l336 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 800 0 0 {name=MPU_SUP l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 770 0 1 {name=l337 lab=VDD}
+C {lab_pin.sym} 2060 800 0 0 {name=l338 lab=VSS}
+C {lab_pin.sym} 2100 830 0 1 {name=l339 lab=SUP_OUT}
+C {lab_pin.sym} 2100 800 0 1 {name=l340 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2340 800 0 0 {name=MSUPAP l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2360 770 0 1 {name=l341 lab=VDD}
+C {lab_pin.sym} 2320 800 0 0 {name=l342 lab=SUP_OUT}
+C {lab_pin.sym} 2360 830 0 1 {name=l343 lab=SUP_OK}
+C {lab_pin.sym} 2360 800 0 1 {name=l344 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2340 960 0 0 {name=MSUPAN l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2360 930 0 1 {name=l345 lab=SUP_OK}
+C {lab_pin.sym} 2320 960 0 0 {name=l346 lab=SUP_OUT}
+C {lab_pin.sym} 2360 990 0 1 {name=l347 lab=VSS}
+C {lab_pin.sym} 2360 960 0 1 {name=l348 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2860 800 0 0 {name=MRSUP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2880 770 0 1 {name=l357 lab=rdy_s3}
+C {lab_pin.sym} 2840 800 0 0 {name=l358 lab=SUP_OK}
+C {lab_pin.sym} 2880 830 0 1 {name=l359 lab=rdy_s4}
+C {lab_pin.sym} 2880 800 0 1 {name=l360 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2860 960 0 0 {name=MPSUP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2880 930 0 1 {name=l361 lab=sup_pu}
+C {lab_pin.sym} 2840 960 0 0 {name=l362 lab=SUP_OK}
+C {lab_pin.sym} 2880 990 0 1 {name=l363 lab=RDY_B}
+C {lab_pin.sym} 2880 960 0 1 {name=l364 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3120 960 0 0 {name=MPSUPEN l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3140 930 0 1 {name=l401 lab=VDD}
+C {lab_pin.sym} 3100 960 0 0 {name=l402 lab=RDY}
+C {lab_pin.sym} 3140 990 0 1 {name=l403 lab=sup_pu}
+C {lab_pin.sym} 3140 960 0 1 {name=l404 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3120 800 0 0 {name=MRSUPB l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3140 770 0 1 {name=l405 lab=rdy_s3}
+C {lab_pin.sym} 3100 800 0 0 {name=l406 lab=RDY}
+C {lab_pin.sym} 3140 830 0 1 {name=l407 lab=rdy_s4}
+C {lab_pin.sym} 3140 800 0 1 {name=l408 lab=VSS}
+T {MRSUPB, MPSUPEN: once READY is high the supply check is out of the gate, so the bias step at release cannot bounce READY} 2860 640 0 0 0.22 0.22 {}
+C {sg13g2_pr/cap_cmim.sym} -600 1150 0 0 {name=CW_SUPTAP model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -600 1120 0 1 {name=l365 lab=SUPTAP}
+C {lab_pin.sym} -600 1180 0 1 {name=l366 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} -340 1150 0 0 {name=CW_DIV_TOP model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -340 1120 0 1 {name=l367 lab=DIV_TOP}
+C {lab_pin.sym} -340 1180 0 1 {name=l368 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} -80 1150 0 0 {name=CW_STAIL model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -80 1120 0 1 {name=l369 lab=STAIL}
+C {lab_pin.sym} -80 1180 0 1 {name=l370 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 180 1150 0 0 {name=CW_SMIR model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 180 1120 0 1 {name=l371 lab=SMIR}
+C {lab_pin.sym} 180 1180 0 1 {name=l372 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 440 1150 0 0 {name=CW_SUP1 model=cap_cmim w=3.0e-6 l=3.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 440 1120 0 1 {name=l373 lab=SUP1}
+C {lab_pin.sym} 440 1180 0 1 {name=l374 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 700 1150 0 0 {name=CW_SUP_OUT model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 700 1120 0 1 {name=l375 lab=SUP_OUT}
+C {lab_pin.sym} 700 1180 0 1 {name=l376 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1220 1150 0 0 {name=CW_SUP_OK model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1220 1120 0 1 {name=l379 lab=SUP_OK}
+C {lab_pin.sym} 1220 1180 0 1 {name=l380 lab=VSS}
