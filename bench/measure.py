@@ -172,7 +172,8 @@ def en_pulse(folder):
     rising = [t for t in rising if t > falling[0]] if falling else []
     if len(falling) != 5 or len(rising) != 5:
         raise MeasureError(f"expected 5 EN pulses, found {len(falling)} falls and {len(rising)} rises")
-    restart, stale = 0.0, 0
+    ready_falls, ready_rises = edges(times, ready, supply / 2)
+    restart, stale, ready_times = 0.0, 0, []
     for index, (low, high) in enumerate(zip(falling, rising)):
         following = falling[index + 1] if index + 1 < len(falling) else times[-1]
         before = average(times, vref, low - 5e-6, low)
@@ -184,9 +185,18 @@ def en_pulse(folder):
             if ready_end > supply / 2:
                 stale += 1
             note = f", READY {ready_end:.3f} V at its end"
+
+            # Time from EN rising to READY rising, for the controller's start-count window
+            after = [t for t in ready_rises if high < t < following]
+            if ready_end < supply / 2 and after:
+                ready_times.append(after[0] - high)
+                note += f", READY high {(after[0] - high) * 1e6:.2f} us after EN"
         print(f"pulse {index + 1}: {width * 1e6:.2f} us low, VREF back in {back * 1e6:.2f} us{note}")
         restart = max(restart, back)
-    return {"restart_us": restart * 1e6, "ready_stale_count": stale}
+    if not ready_times:
+        raise MeasureError("READY never rose again after a pulse longer than 1 us")
+    return {"restart_us": restart * 1e6, "ready_stale_count": stale,
+            "ready_min_us": min(ready_times) * 1e6}
 
 
 def working_state(vref, vdet, ready, supply):

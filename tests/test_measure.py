@@ -155,6 +155,8 @@ class EnablePulses(unittest.TestCase):
                     vref = 0.6 * math.exp(-(t - low) / 5e-6)
                     ready = 1.2 if index in stale else 0.0
                 elif high <= t < low + 60e-6:
+                    if width > 1e-6 and t < high + 0.8e-6 and index not in stale:
+                        ready = 0.0
                     dip = 0.6 * math.exp(-width / 5e-6)
                     vref = 0.6 + (dip - 0.6) * math.exp(-(t - high) / tau)
             rows.append((t, vref, ready, enable))
@@ -170,6 +172,7 @@ class EnablePulses(unittest.TestCase):
         dip = math.exp(-25 / 5)
         self.assertAlmostEqual(figures["restart_us"], 3 * math.log((1 - dip) / 0.01), delta=0.1)
         self.assertEqual(figures["ready_stale_count"], 0)
+        self.assertAlmostEqual(figures["ready_min_us"], 0.8, delta=0.03)
 
     def test_worst_first(self):
         figures = self.run_case([3e-6, 1e-6, 1e-6, 1e-6, 1e-6], [2e-6, 0.5e-6, 2e-6, 5e-6, 0.4e-6])

@@ -61,12 +61,12 @@ C {lab_pin.sym} 550 -70 0 0 {name=l34 lab=SINK_GATE}
 C {sg13g2_pr/cap_cmim.sym} 750 -100 0 0 {name=CF model=cap_cmim w=36.0e-6 l=36.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 750 -130 0 0 {name=l35 lab=SINK_GATE}
 C {lab_pin.sym} 750 -70 0 0 {name=l36 lab=VSS}
-T {Miller capacitor CC: two 33 um squares, about 3.3 pF, unity gain 0.4 to 0.65 MHz over the corners} 500 -560 0 0 0.25 0.25 {}
+T {Miller capacitor CC: two 30 um squares, about 2.7 pF, unity gain 0.47 to 0.49 MHz over the corners} 500 -560 0 0 0.25 0.25 {}
 T {RZ: about 57 kOhm, zero below the output pole for a margin near 75 degrees} 500 -535 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 550 -400 0 0 {name=RZ w=0.5e-6 l=110e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 550 -430 0 0 {name=l37 lab=FIRST}
 C {lab_pin.sym} 550 -370 0 0 {name=l38 lab=MILLER}
-C {sg13g2_pr/cap_cmim.sym} 750 -400 0 0 {name=CC[1:0] model=cap_cmim w=33.0e-6 l=33.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 750 -400 0 0 {name=CC[1:0] model=cap_cmim w=30.0e-6 l=30.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 750 -430 0 0 {name=l39 lab=MILLER}
 C {lab_pin.sym} 750 -370 0 0 {name=l40 lab=OUT}
 T {HOLD high pulls FIRST to VDD so M5 is off. Small and long to leak little at fast, 110 C} 1000 -560 0 0 0.25 0.25 {}
