@@ -42,7 +42,9 @@ gmin=1e-10 also finished one typical run, but moved VREF by 1.3 mV against 1e-11
 
 ### Fix
 
-The sign-off options are now method=gear maxord=1 reltol=1e-4 (backward Euler). It costs about twice the CPU time of second-order Gear on a 1 ms run, within the 45 s budget.
+The sign-off options are now method=gear maxord=1 reltol=1e-4 (backward Euler). It costs about twice the CPU time of second-order Gear on a 1 ms run.
+
+The first full slow Monte Carlo with these options and a 1 us step limit ran 39 of 40 samples. Sample 22 stopped with "timestep too small" at 0.7146 ms. With the step limit of the power-up bench lowered to 0.25 us, sample 22 ran through, and the whole set then started 40 of 40 with VREF from 0.58579 V to 0.61427 V (`signoff sim signoff/arcrest.toml power_up --corner slow -j 3` at commit 3360d89).
 
 ## False READY at fast below 0.45 V
 
