@@ -2,8 +2,8 @@
 
 .include spice/arcrest.spice
 
-* Supply: start at 1.08 V, step to 1.32 V in 1 us once settled
-vsup supply 0 pwl(0 0 10u 1.08 80u 1.08 81u 1.32 160u 1.32)
+* Supply: start at the corner's supply, settle at 1.08 V, then step to 1.32 V in 1 us
+vsup supply 0 pwl(0 0 10u {vdd} 50u {vdd} 51u 1.08 100u 1.08 101u 1.32 150u 1.32)
 rsup supply vdd 1
 
 * EN on the supply, other inputs low, each through 1 kOhm
@@ -25,14 +25,14 @@ cready ready 0 50f
 * Limit the step to 0.1 us. With 0.5 us the start-up at slow, -20 C stops on a too
 * small time step in the bipolars just after the ramp.
 .save v(vref) v(ready)
-.tran 0.1u 160u 0 0.1u
+.tran 0.1u 150u 0 0.1u
 
 .control
 run
 
 * Fail a transient that stopped early
 let tend = time[length(time) - 1]
-if tend lt 159.9e-6
+if tend lt 149.9e-6
   echo "error: the transient stopped at $&tend s"
   quit 1
 end
@@ -42,10 +42,10 @@ let vlow = -1
 let vhigh = -1
 let rdylow = -1
 let rdyhigh = -1
-meas tran vlow avg v(vref) from=70u to=80u
-meas tran vhigh avg v(vref) from=150u to=160u
-meas tran rdylow find v(ready) at=79u
-meas tran rdyhigh find v(ready) at=159u
+meas tran vlow avg v(vref) from=90u to=100u
+meas tran vhigh avg v(vref) from=140u to=150u
+meas tran rdylow find v(ready) at=99u
+meas tran rdyhigh find v(ready) at=149u
 
 * Check the working state on both sides of the step
 if rdylow lt 0.54 or rdyhigh lt 0.66

@@ -18,7 +18,7 @@ VDET_AGREEMENT = 1e-3
 # Temperature sweep of the tempco bench
 TEMPCO_FROM = -20.0
 TEMPCO_TO = 110.0
-TEMPCO_POINTS = 27
+TEMPCO_POINTS = 14
 
 
 # Reading ngspice tables

@@ -239,7 +239,7 @@ class Rejection(unittest.TestCase):
 
 class Tempco(unittest.TestCase):
     columns = ["temp-sweep", "v(vref)", "v(xdut.vdet)", "v(ready)", "v(vdd)"]
-    temperatures = [-20 + 5 * k for k in range(27)]
+    temperatures = [-20 + 10 * k for k in range(14)]
 
     def run_tempco(self, folder, rows):
         write_table(folder, "tempco.dat", self.columns, rows)
