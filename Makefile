@@ -28,7 +28,7 @@ symbols:
 
 # Typical power-up: VREF, start-up time and supply current
 sim: netlists
-	signoff sim signoff/arcrest.toml power_up --corner tt --at ramp_us=10
+	signoff sim signoff/arcrest.toml power_up --corner tt --samples 0 --at ramp_us=10
 
 # Known-answer tests of the bench measurements
 unit:

@@ -18,31 +18,31 @@ The plan was reviewed before design work began, and a second reading of the plan
      - high
      - R2/R1 = 7.8 from a core temperature sweep, every resistor a string of one rppd unit segment (R1 20, R2 156, R3 89, R3D 356 segments).
      - tempco row at tt, slow and fast; the sweep in doc/notes/core-temperature-sweep.md
-     - PENDING_1
+     - met on the schematic: 11.7, 7.5 and 12.3 ppm/C at tt, slow and fast in ``signoff run signoff/arcrest.toml`` at commit 6db9457; the extracted run is pending
    * - 2
      - At slow, -20 C, 1.08 V the Miller capacitor couples the first-stage output down with PG, and the amplifier's output device returns the injector's current, so the legs never start.
      - high
      - HOLD from the start-up block forces the first-stage output to VDD while INJ is high, so the output device is off.
      - mc_start and mc_vref (40 samples, slow, 1 ms ramp); power_up at every corner
-     - PENDING_2
+     - met on the schematic: 40 of 40 samples start in ``signoff run signoff/arcrest.toml`` at commit 6db9457; the extracted set is pending
    * - 3
      - In the resistor-only region VA - VB is below the amplifier's offset, so about half the samples drive toward zero.
      - high
      - A skew current sunk from VB while INJ is high puts the start direction across R2B.
      - mc_start; the start-up Monte Carlo at both ends of the injector current (outside CI, pending)
-     - PENDING_3
+     - met on the schematic in mc_start; the run at both ends of the injector current is pending
    * - 4
      - After EN low the unbiased comparator keeps READY high, so INJ never re-arms and the core stays at zero current.
      - high
      - READY is held low and the hysteresis cleared while EN is low, a weak pull-down holds it without bias, and it is qualified by comparator bias and a VDET floor.
      - en_pulse rows en_restart and en_ready_clear at every corner
-     - PENDING_4
+     - met: restart within 13.5 us and no pulse ends with READY high, at every corner, in ``signoff run signoff/arcrest.toml`` at commit 6db9457
    * - 5
      - A detector on the filtered VREF releases on a stale value while the core decays.
      - high
      - The detector watches VDET, a quarter-size leg into 4 R3 with no capacitor, against the R2A taps.
      - en_pulse; det_rise and det_hyst; inj_current and inj_vref
-     - PENDING_5
+     - met: rise at 0.371 to 0.520 V, hysteresis 25.7 to 37.6 mV, injector 1.8 nA at most after release, in ``signoff run signoff/arcrest.toml`` at commit 6db9457
    * - 6
      - The controller's test passes a dead reference (READY stuck high, or a core that collapses once the injector is off).
      - high
@@ -54,25 +54,25 @@ The plan was reviewed before design work began, and a second reading of the plan
      - high
      - VPTAT and VBE reach their gates through about 1 MOhm of rppd each, VREF stays direct.
      - mux rows mux_ready, mux_settle and the reading errors at every corner
-     - PENDING_7
+     - partly met: the reading errors hold, but a select edge drops READY at tt and slow and VREF needs up to 65.5 us to return, in ``signoff run signoff/arcrest.toml`` at commit 6db9457 (pending, doc/notes/test-mux.md)
    * - 8
      - With a 0.2 MHz loop the PSRR misses 40 dB at 10 kHz and 26 dB at 100 kHz, and the PG tracking residual was asserted, not computed.
      - high
      - Loop unity gain of at least 0.35 MHz at every corner, a computed PG tracking residual for the chosen output stage, filter at most 15 pF (10 pF used).
      - psrr_lf, psrr_100k and loop_pm at every corner
-     - PENDING_8
+     - met on the schematic: unity gain 0.467 to 0.489 MHz, PSRR 44.3 dB at low frequency and 46.5 dB at 100 kHz at worst, in ``signoff run signoff/arcrest.toml`` at commit 6db9457; the extracted run is pending
    * - 9
      - The amplifier's input pair sits in triode at slow, -20 C, 1.08 V with a load at 0.2 V overdrive.
      - medium
      - First-stage load at most 0.1 V overdrive and at least 40 um2.
      - offset bench prints the pair's drain-source voltage at every corner; loop_pm at slow
-     - PENDING_9
+     - met: the pair keeps at least 0.42 V of VDS over 40 samples at tt, and 0.226 V at slow, nominal (``signoff sim signoff/arcrest.toml offset --corner slow --samples 0``)
    * - 10
      - The CI budget counted one Monte Carlo set, where two sets of 40 one-millisecond runs are needed.
      - medium
      - At most 45 s of CPU per 1 ms run (selft = 0, a 40 us tail, a breakpoint at the ramp's end, few saved nodes), CI budgeted by run count.
      - the first 1 ms run's CPU time in doc/notes/power-up-cpu-time.md; the CI run's duration
-     - PENDING_10
+     - partly met: a 1 ms run takes 41 to 42 s alone but 59 to 64 s beside other runs, and the sign-off run at commit 6db9457 took 29 min 41 s with one Monte Carlo set. The extracted set needs the run time cut first (pending)
    * - 11
      - In normal use the tester clock is absent. If the controller registers bgr_en, inj_off or the selects, en_req alone never enables the reference, and an inj_off flop that powers up high blocks start-up.
      - high
@@ -81,7 +81,7 @@ The plan was reviewed before design work began, and a second reading of the plan
      - open, pending
    * - 12
      - The 64-cycle minimum count can fail a healthy fast part: at fast, 1.32 V a 5 uA injector pulls an 8 pF gate line through 0.52 V in 0.83 us, about 52 cycles with the detector and synchroniser delays.
-     - medium
-     - Not built yet. The minimum must be dropped from the pass condition (the tester judges the reported count) or set below the shortest EN-to-READY time simulated at fast with the largest injector current.
-     - ctrl_bench and a transistor run of EN-to-READY at fast (pending)
+     - high
+     - Not built yet. The transistors confirm the case: after an EN pulse, READY rises 0.59 us after EN at fast (30 cycles of 50 MHz), 0.69 us at tt and 1.00 us at slow, so a 64-cycle minimum fails every part at every corner. The minimum must be dropped from the pass condition (the tester judges the reported count) or set below the shortest EN-to-READY time simulated at fast with the largest injector current.
+     - en_pulse prints ready_min_us at every corner (``signoff run signoff/arcrest.toml`` at commit 6db9457); ctrl_bench (pending)
      - open, pending

@@ -19,29 +19,39 @@ A third AC run drives the supply alone with the loop closed and gives the PG tra
 | pg_residual_100k | \|1 − v(PG)/v(VDD)\| at 100 kHz, loop closed. The legs see this fraction of the ripple between gate and source, so VREF carries about gm3·R3 times it |
 | pg_residual_ol_100k | pg_residual_100k · \|1 + T\| at 100 kHz, the residual that the output stage and legs leave before loop gain |
 
-Figures from `cd /work/main && signoff sim signoff/arcrest.toml loop --corner CORNER` (schematic, nominal):
+Figures from `signoff run signoff/arcrest.toml` at commit 6db9457 (schematic, nominal):
 
 | Corner | VREF (V) | PG (V) | DC loop gain (dB) | Unity gain (MHz) | Phase margin (deg) | pg_residual_100k | pg_residual_ol_100k |
 |---|---|---|---|---|---|---|---|
-LOOP_ROWS
+| tt | 0.59952 | 0.704 | 75.6 | 0.489 | 77.4 | 0.00294 | 0.0144 |
+| slow | 0.60310 | 0.531 | 73.5 | 0.485 | 82.7 | 0.00422 | 0.0200 |
+| fast | 0.59684 | 0.902 | 76.8 | 0.467 | 70.6 | 0.00251 | 0.0119 |
 
-The phase margin limit of 50 degrees and the unity gain of at least 0.35 MHz hold at every corner. The unity gain is lowest at fast, 110 C, where it is only a few percent above its limit, so any change that lowers the amplifier's transconductance or raises the PG capacitance must be checked there first. With gm3·R3 between 6 and 8, the closed-loop residual keeps the PG share of VREF ripple at 100 kHz below the 0.05 that the PSRR budget allows.
+The phase margin limit of 50 degrees and the unity gain of at least 0.35 MHz hold at every corner. The unity gain is lowest at fast, 110 C, about a third above its limit, so any change that lowers the amplifier's transconductance or raises the PG capacitance must be checked there first. With gm3·R3 between 6 and 8, the closed-loop residual keeps the PG share of VREF ripple at 100 kHz below the 0.05 that the PSRR budget allows.
 
 ## Offset
 
 bench/offset.spice runs the same leaf-cell reference without the probe, so the amplifier output drives the leg gates and the start-up cell's PG loads. The loop forces VB − VA to the amplifier's input offset, and the core and legs add none of their own mismatch to it. The bench prints vos_mv (VB − VA, signed) and vds_pair_v, the smaller drain-source voltage of the input pair M1 and M2.
 
-Figures from `cd /work/main && signoff sim signoff/arcrest.toml offset --corner CORNER -j 2` (schematic, 40 mismatch samples, seed N for sample N). The amp_offset row holds sigma to at most 1.5 mV.
+The amp_offset row holds sigma to at most 1.5 mV. signoff runs the 40 mismatch samples (seed N for sample N) at tt only, so slow and fast below are single nominal runs. The tt figures are from `signoff run signoff/arcrest.toml` at commit 6db9457, and the nominal ones from `signoff sim signoff/arcrest.toml offset --corner CORNER --samples 0` at the same commit (schematic).
 
 | Corner | sigma of vos_mv (mV) | vos_mv range (mV) | vds_pair_v range (V) | VREF range (V) |
 |---|---|---|---|---|
-OFFSET_ROWS
+| tt, 40 samples | 0.592 | -1.390 to 1.359 | 0.423 to 0.431 | 0.5795 to 0.6104 |
+| slow, nominal | | 0.037 | 0.226 | 0.6031 |
+| fast, nominal | | 0.081 | 0.688 | 0.5968 |
 
 At slow, -20 C, 1.08 V the input pair keeps about 0.22 V across drain and source, the smallest value at any corner.
 
 ## Attempts
 
-No limit was missed, so arcrest_amp.sch is unchanged. The attempts below concern the operating point of the benches.
+### Unity gain below 0.35 MHz at fast
+
+With the Miller capacitor of two 33 um squares (about 3.3 pF), the loop bench at commit 3360d89 gave a unity gain of 0.367 MHz at tt, 0.600 MHz at slow and 0.345 MHz at fast (`signoff sim signoff/arcrest.toml loop --corner CORNER`). The fast figure misses the 0.35 MHz that the PSRR budget needs. The amplifier's transconductance falls at 110 C while the capacitor stays, so fast is the corner that sets CC. CC was cut to two 30 um squares (about 2.7 pF). In a scratch copy of the project the same bench then gave 0.489 MHz and 77.4 degrees at tt, 0.485 MHz and 82.7 degrees at slow, and 0.467 MHz and 70.6 degrees at fast. The slow figure fell because the loop gain there crosses 0 dB on a shelf near the sink-gate filter's pole, where a small change moves the crossing a long way.
+
+### Bench operating point
+
+The attempts below concern the operating point of the benches, not the amplifier.
 
 | Change | Result | Run |
 |---|---|---|

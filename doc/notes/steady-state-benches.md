@@ -4,29 +4,31 @@ The tempco, psrr and linereg benches judge the whole reference once it runs. Eac
 
 | Bench | How it reaches the working state | Figures |
 |---|---|---|
-| tempco | A power-up transient at each temperature from -20 C to 110 C in 5 C steps. The supply ramps to the corner's value in 10 us, and VREF and VDET are averaged over 65 us to 70 us. | tc_ppm (box method), vref_min_v, vref_max_v |
+| tempco | A power-up transient at each temperature from -20 C to 110 C in 10 C steps. The supply ramps to the corner's value in 10 us, and VREF and VDET are averaged over 65 us to 70 us. | tc_ppm (box method), vref_min_v, vref_max_v |
 | psrr | ngspice's transient operating point: the supply is applied as a step and the part settles for 100 us. The AC sweep from 1 Hz to 10 MHz is linearised there. | psrr_lf_db (worst up to 10 kHz), psrr_100k_db, psrr_1m_db |
-| linereg | One transient: a 10 us ramp to 1.08 V, a step to 1.32 V at 80 us, VREF averaged over 70 us to 80 us and over 150 us to 160 us. | line_mv, vref_low_v, vref_high_v |
+| linereg | One transient: a 10 us ramp to the corner's supply, 1.08 V from 51 us, a step to 1.32 V at 100 us, VREF averaged over 90 us to 100 us and over 140 us to 150 us. | line_mv, vref_low_v, vref_high_v |
 
 Every bench prints a `working state:` line with the values that it checked, so you can see in its log which state was measured.
 
 ## Results
 
-The figures below are from the schematic netlists. You get each one with `signoff sim signoff/arcrest.toml BENCH --corner CORNER` from the project's root, with BENCH and CORNER taken from the table. The slow and fast tempco runs were given `--out` so that they could run beside the tt run, which changes only the run folder.
+The figures below are from the schematic netlists. The tempco and linereg figures come from `signoff sim signoff/arcrest.toml BENCH --corner CORNER` at commit 3b8735f, and the psrr figures from `signoff run signoff/arcrest.toml` at commit 6db9457.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| tempco.tc_ppm | at most 60 ppm/C | 11.73 | 7.54 | 12.31 |
+| tempco.tc_ppm | at most 60 ppm/C | 11.73 | 7.53 | 12.31 |
 | tempco VREF range (V) | | 0.59885 to 0.59976 | 0.60244 to 0.60303 | 0.59679 to 0.59775 |
-| psrr.psrr_lf_db | at least 40 dB | 63.16 | 44.28 | 54.37 |
-| psrr.psrr_100k_db | at least 26 dB | 48.19 | 45.61 | 45.65 |
-| psrr.psrr_1m_db (stretch) | at least 20 dB | 40.69 | 41.99 | 38.80 |
-| linereg.line_mv (stretch) | at most 2 mV | 0.106 | 0.870 | 0.775 |
-| linereg VREF at 1.08 V and 1.32 V (V) | | 0.59952, 0.59942 | 0.60303, 0.60216 | 0.59560, 0.59638 |
+| psrr.psrr_lf_db | at least 40 dB | 65.19 | 44.26 | 54.07 |
+| psrr.psrr_100k_db | at least 26 dB | 51.80 | 46.54 | 46.63 |
+| psrr.psrr_1m_db (stretch) | at least 20 dB | 40.43 | 40.71 | 38.76 |
+| linereg.line_mv (stretch) | at most 2 mV | 0.103 | 0.869 | 0.596 |
+| linereg VREF at 1.08 V and 1.32 V (V) | | 0.59953, 0.59943 | 0.60303, 0.60216 | 0.59617, 0.59676 |
 
-Every limit is met at every corner, so no device of arcrest_core or arcrest_sum was changed and R2/R1 stays at the value from the core temperature sweep.
+Every limit is met at every corner, so no device of arcrest_core or arcrest_sum was changed and R2/R1 stays at the value from the core temperature sweep. At the slow corner the rejection is flat at 44.3 dB from 1 Hz to 10 kHz, only 4.3 dB above its limit, which is the smallest margin of these rows.
 
-The tempco figure carries an error of about 2 ppm/C from the simulation itself. At tt the same bench gave 13.43 ppm/C with 80 ns steps and 11.73 ppm/C with 50 ns steps, because VREF at the hot end moved by up to 0.18 mV between the two while it agreed within 10 uV below 30 C. VREF at tt, 110 C, also still falls by about 25 uV between 50 us and 300 us, which the 70 us transient leaves out. Both errors are small against the limit of 60 ppm/C. At the slow corner the rejection is flat at 44.3 dB from 1 Hz to 10 kHz, only 4.3 dB above its limit, which is the smallest margin of these rows.
+The tempco sweep takes 10 C steps from -20 C to 110 C with steps of at most 0.25 us, because each point costs one start-up and the 27-point sweep with 50 ns steps was the longest part of the sign-off run. The 27-point sweep at commit 6db9457 gave 11.7316, 7.5426 and 12.3124 ppm/C, and the 14-point sweep gives 11.7316, 7.5298 and 12.3124 ppm/C. VREF at tt, 110 C, still falls by about 25 uV between 50 us and 300 us, which the 70 us transient leaves out. This is small against the limit of 60 ppm/C.
+
+The linereg bench starts the reference at the corner's supply, moves the supply to 1.08 V at 50 us and steps it to 1.32 V at 100 us. It averages VREF over the last 10 us at each level.
 
 ## Failures met
 
@@ -50,7 +52,7 @@ At the fast corner gmin stepping converged to VREF = 1.279 V on a 1.32 V supply,
 
 ### Time step too small during start-up
 
-ngspice's transient operating point with a 10 us supply ramp stops on a too small time step at the slow corner, -20 C, and at tt on 8 of the 27 temperatures. With the supply applied as a step it settles at the temperature of each corner, which is all that psrr needs, but at tt it still stops at -10 C. The tempco bench therefore uses an ordinary transient for each temperature, and every one of the 81 transients must run to its end, because signoff rejects a log with a too small time step in it. The settings were tried in this order:
+ngspice's transient operating point with a 10 us supply ramp stops on a too small time step at the slow corner, -20 C, and at tt on 8 of the 27 temperatures. With the supply applied as a step it settles at the temperature of each corner, which is all that psrr needs, but at tt it still stops at -10 C. The tempco bench therefore uses an ordinary transient for each temperature, and every transient must run to its end, because signoff rejects a log with a too small time step in it. The settings were tried in this order:
 
 | Supply ramp | Largest step | Result |
 |---|---|---|
@@ -60,6 +62,7 @@ ngspice's transient operating point with a 10 us supply ramp stops on a too smal
 | 20 us | 0.1 us, `itl4=100` | the same stops at the same times |
 | 10 us | 80 ns | runs through at slow, stopped in Q1 during the ramp at tt, 10 C |
 | 10 us | 80 ns, KLU | all 27 points at tt, stopped in Q2 just after the ramp at slow, -20 C |
-| 10 us | 50 ns, KLU | chosen, see the results above |
+| 10 us | 50 ns, KLU | all 27 points at every corner |
+| 10 us | 0.25 us, KLU, with the sign-off option maxord=1, 14 points | all 14 points at every corner, chosen, see the results above |
 
 The linereg transient with 0.5 us steps stopped at 10.3 us at the slow corner, in the bipolars at the end of the ramp. With 0.1 us steps it runs to the end in about 14 s.
