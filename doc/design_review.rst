@@ -66,13 +66,13 @@ The plan was reviewed before design work began, and a second reading of the plan
      - medium
      - First-stage load at most 0.1 V overdrive and at least 40 um2.
      - offset bench prints the pair's drain-source voltage at every corner; loop_pm at slow
-     - met: the pair keeps at least 0.42 V of VDS over 40 samples at tt, and 0.226 V at slow, nominal (``signoff sim signoff/arcrest.toml offset --corner slow --samples 0``)
+     - met: the pair keeps at least 0.42 V of VDS over 40 samples at tt, and 0.226 V at slow, nominal (``signoff sim signoff/arcrest.toml offset --corner slow --samples 0`` at commit 6db9457)
    * - 10
      - The CI budget counted one Monte Carlo set, where two sets of 40 one-millisecond runs are needed.
      - medium
      - At most 45 s of CPU per 1 ms run (selft = 0, a 40 us tail, a breakpoint at the ramp's end, few saved nodes), CI budgeted by run count.
      - the first 1 ms run's CPU time in doc/notes/power-up-cpu-time.md; the CI run's duration
-     - partly met: a 1 ms run takes 41 to 42 s alone but 59 to 64 s beside other runs, and the sign-off run at commit 6db9457 took 29 min 41 s with one Monte Carlo set. The extracted set needs the run time cut first (pending)
+     - partly met: a 1 ms run takes 41 to 42 s alone but 59 to 64 s beside other runs, and ``.ci/run`` at commit 1795f2b took 20 min 6 s with one Monte Carlo set. The extracted set needs the run time cut first (pending)
    * - 11
      - In normal use the tester clock is absent. If the controller registers bgr_en, inj_off or the selects, en_req alone never enables the reference, and an inj_off flop that powers up high blocks start-up.
      - high

@@ -24,4 +24,6 @@ The first run of the first start cell failed for a circuit reason, which doc/not
 
 `signoff run signoff/arcrest.toml` at commit 6db9457 took 29 min 41 s on 8 cores and 12206 s of CPU. Its tempco bench then swept 27 temperatures, and the three corners of that bench alone took about 74 minutes of CPU. At commit 3b8735f the sweep has 14 points, which gave the same box-method figures within 0.013 ppm/C at all three corners (`signoff sim signoff/arcrest.toml tempco --corner CORNER`).
 
+`.ci/run` on a fresh clone at commit 1795f2b, with the 14-point sweep, took 20 min 6 s and 8495 s of CPU, and its sign-off run ended SIGNOFF OPEN.
+
 The extracted Monte Carlo set will add about 40 minutes of CPU at the loaded rate, which the 30-minute run cannot hold as it stands. Before that set is added, the power-up run must be brought back under 45 s beside other runs, for example by a larger step limit once the slow samples are shown to run through with it.
