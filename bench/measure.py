@@ -172,7 +172,7 @@ def en_pulse(folder):
     rising = [t for t in rising if t > falling[0]] if falling else []
     if len(falling) != 5 or len(rising) != 5:
         raise MeasureError(f"expected 5 EN pulses, found {len(falling)} falls and {len(rising)} rises")
-    ready_falls, ready_rises = edges(times, ready, supply / 2)
+    _, ready_rises = edges(times, ready, supply / 2)
     restart, stale, ready_times = 0.0, 0, []
     for index, (low, high) in enumerate(zip(falling, rising)):
         following = falling[index + 1] if index + 1 < len(falling) else times[-1]

@@ -13,14 +13,9 @@ rsptat sptat 0 1k
 rsvbe svbe 0 1k
 rsvref svref 0 1k
 
-* Amplifier in the reference loop, built from the leaf cells as in spice/arcrest.spice.
-* Its output drives the gates of the summing legs, and the loop forces VB - VA to the
-* amplifier's input offset, so the core and legs add their own mismatch to no figure here.
-xcore va vb vptat vref vdet vtap_hi vtap_lo 0 arcrest_core
-xsum vdd 0 pg va vb vref vdet ibias_amp en arcrest_sum
-xamp vdd 0 vb va pg ibias_amp en hold arcrest_amp
-xstart vdd 0 en injoff vdet vtap_hi vtap_lo vb pg hold ready arcrest_start
-xmux vdd 0 vptat va vref sptat svbe svref test arcrest_mux
+* Whole reference. The loop forces VB - VA to the amplifier's input offset, so the
+* core and legs add their own mismatch to no figure here.
+xdut vdd 0 en injoff sptat svbe svref vref ready test arcrest
 
 * Loads
 cvref vref 0 2p
@@ -42,7 +37,7 @@ op
 * Reject any state but the working one
 let vref_op_v = v(vref)
 let ready_op_v = v(ready)
-let hold_op_v = v(hold)
+let hold_op_v = v(xdut.hold)
 let vdd_op_v = v(vdd)
 echo "vref_op_v = $&vref_op_v"
 if vref_op_v lt 0.5 or vref_op_v gt 0.7
@@ -55,17 +50,17 @@ if ready_op_v lt vdd_op_v/2 or hold_op_v gt vdd_op_v/2
 end
 
 * Input offset, positive with VB above VA
-let vos_mv = (v(vb) - v(va))*1000
+let vos_mv = (v(xdut.vb) - v(xdut.va))*1000
 echo "vos_mv = $&vos_mv"
 
 * Input pair headroom
-let vds_m1 = v(xamp.mirror) - v(xamp.tail)
-let vds_m2 = v(xamp.first) - v(xamp.tail)
+let vds_m1 = v(xdut.xamp.mirror) - v(xdut.xamp.tail)
+let vds_m2 = v(xdut.xamp.first) - v(xdut.xamp.tail)
 let vds_pair_v = vds_m1
 if vds_m2 lt vds_m1
   let vds_pair_v = vds_m2
 end
-let pg_op_v = v(pg)
+let pg_op_v = v(xdut.pg)
 echo "pg_op_v = $&pg_op_v"
 echo "vds_pair_v = $&vds_pair_v"
 .endc

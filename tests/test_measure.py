@@ -211,25 +211,22 @@ class Rejection(unittest.TestCase):
         self.assertAlmostEqual(figures["psrr_100k_db"], 60 - 20 * math.log10(21), delta=0.05)
         self.assertAlmostEqual(figures["psrr_1m_db"], 60 - 20 * math.log10(201), delta=0.05)
 
-    def test_psrr_rejects_zero_state(self):
+    def assert_rejected(self, operating_point, frequency=None):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(measure.MeasureError):
-                self.run_psrr(folder, (0.002, 0.002, 0.0, 1.2))
+                self.run_psrr(folder, operating_point, frequency)
+
+    def test_psrr_rejects_zero_state(self):
+        self.assert_rejected((0.002, 0.002, 0.0, 1.2))
 
     def test_psrr_rejects_ready_low(self):
-        with tempfile.TemporaryDirectory() as folder:
-            with self.assertRaises(measure.MeasureError):
-                self.run_psrr(folder, (0.6, 0.6, 0.1, 1.2))
+        self.assert_rejected((0.6, 0.6, 0.1, 1.2))
 
     def test_psrr_rejects_unsettled_point(self):
-        with tempfile.TemporaryDirectory() as folder:
-            with self.assertRaises(measure.MeasureError):
-                self.run_psrr(folder, (0.598, 0.596, 1.2, 1.2))
+        self.assert_rejected((0.598, 0.596, 1.2, 1.2))
 
     def test_psrr_rejects_short_sweep(self):
-        with tempfile.TemporaryDirectory() as folder:
-            with self.assertRaises(measure.MeasureError):
-                self.run_psrr(folder, (0.6, 0.6, 1.2, 1.2), self.frequency[:100])
+        self.assert_rejected((0.6, 0.6, 1.2, 1.2), self.frequency[:100])
 
     def test_psrr_rejects_missing_file(self):
         with tempfile.TemporaryDirectory() as folder:

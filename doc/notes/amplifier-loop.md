@@ -31,7 +31,7 @@ The phase margin limit of 50 degrees and the unity gain of at least 0.35 MHz hol
 
 ## Offset
 
-bench/offset.spice runs the same leaf-cell reference without the probe, so the amplifier output drives the leg gates and the start-up cell's PG loads. The loop forces VB − VA to the amplifier's input offset, and the core and legs add none of their own mismatch to it. The bench prints vos_mv (VB − VA, signed) and vds_pair_v, the smaller drain-source voltage of the input pair M1 and M2.
+bench/offset.spice runs the whole reference of spice/arcrest.spice with no probe, so the amplifier output drives the leg gates and the start-up cell's PG loads. The loop forces VB − VA to the amplifier's input offset, and the core and legs add none of their own mismatch to it. The bench prints vos_mv (VB − VA, signed) and vds_pair_v, the smaller drain-source voltage of the input pair M1 and M2.
 
 The amp_offset row holds sigma to at most 1.5 mV. signoff runs the 40 mismatch samples (seed N for sample N) at tt only, so slow and fast below are single nominal runs. The tt figures are from `signoff run signoff/arcrest.toml` at commit 6db9457, and the nominal ones from `signoff sim signoff/arcrest.toml offset --corner CORNER --samples 0` at the same commit (schematic).
 
