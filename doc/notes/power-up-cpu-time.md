@@ -27,3 +27,18 @@ The first run of the first start cell failed for a circuit reason, which doc/not
 `.ci/run` on a fresh clone at commit 1795f2b, with the 14-point sweep, took 20 min 6 s and 8495 s of CPU, and its sign-off run ended SIGNOFF OPEN.
 
 The extracted Monte Carlo set will add about 40 minutes of CPU at the loaded rate, which the 30-minute run cannot hold as it stands. Before that set is added, the power-up run must be brought back under 45 s beside other runs, for example by a larger step limit once the slow samples are shown to run through with it.
+
+## Offset bench
+
+The offset bench finds its operating point with a pseudo-transient from every source switched on at once, which costs 55 s to 65 s of CPU a sample beside other runs. Nearly all of it is spent in the first 10 us of that transient. Scratch copies of the tt sample 1 deck of commit 6db9457 gave:
+
+| Change to `optran 0 0 0 100n 100u 0` | CPU time | vos_mv |
+|---|---|---|
+| none (sign-off run) | about 60 s | 0.501645 |
+| 250 ns steps to 40 us | 65.5 s | 0.501664 |
+| the same with reltol 1e-2 during the transient | 55.1 s | 0.501664 |
+| 250 ns steps to 10 us | 61.6 s | VREF 0.6147 V, not settled |
+| 250 ns steps to 1 us | 22.8 s | VREF 0.302 V, rejected |
+| a 10 us supply ramp in optran | 2.7 s | every node NaN |
+
+None of them saves enough to pay for a change, so the bench keeps its settings. The 40 samples run at tt only, so the bench takes about 5 minutes of the sign-off run on 8 cores.

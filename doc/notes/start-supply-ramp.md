@@ -2,7 +2,7 @@
 
 ## Symptom
 
-In the first whole-reference start-up run (typical, 10 us ramp, EN tied to the supply) READY followed VDD from about 3 us into the ramp until about 11 us, although no leg carried current. INJ stayed low over that time, so the injector did not act until the qualifiers finally discharged.
+In the first run of bench/power_up.spice on the whole reference (typical, 10 us ramp, EN tied to the supply) READY followed VDD from about 3 us into the ramp until about 11 us, although no leg carried current. INJ stayed low over that time, so the injector did not act until the qualifiers finally discharged.
 
 ## Cause
 

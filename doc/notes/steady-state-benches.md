@@ -66,3 +66,7 @@ ngspice's transient operating point with a 10 us supply ramp stops on a too smal
 | 10 us | 0.25 us, KLU, with the sign-off option maxord=1, 14 points | all 14 points at every corner, chosen, see the results above |
 
 The linereg transient with 0.5 us steps stopped at 10.3 us at the slow corner, in the bipolars at the end of the ramp. With 0.1 us steps it runs to the end in about 14 s.
+
+### Line regulation not measured
+
+The first `signoff run signoff/arcrest.toml` with the linereg bench (commit 6db9457) printed line_reg as "not measured", because the deck stepped the supply from 1.08 V to 1.32 V without ever using the corner's {vdd}. signoff therefore judged nothing on that row. The deck now starts the reference at the corner's supply and then steps from 1.08 V to 1.32 V, which gives 0.103, 0.869 and 0.596 mV at tt, slow and fast (commit 3b8735f).

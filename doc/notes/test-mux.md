@@ -18,12 +18,12 @@ One run takes 66 s to 130 s of CPU with the sign-off options (method=gear maxord
 
 ## Results
 
-Each figure was made on the schematic as it stands with `cd /work/main && signoff sim signoff/arcrest.toml mux --corner CORNER -j 1`, one run for each corner named in the column.
+Each figure was made on the schematic as it stands with `signoff sim signoff/arcrest.toml mux --corner CORNER -j 1`, one run for each corner named in the column. `signoff run signoff/arcrest.toml` at commit 6db9457 gave the same figures.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | mux.ready_low_count | 0 | 1 (missed) | 1 (missed) | 0 |
-| mux.settle_us | 20 | 59.3 (missed) | 65.4 (missed) | 53.5 (missed) |
+| mux.settle_us | 20 | 59.3 (missed) | 65.5 (missed) | 53.5 (missed) |
 | mux.read_err_ptat_pct | 1.5 | 0.99 | 1.22 | 1.12 |
 | mux.read_err_vbe_pct | 1.5 | 1.10 | 1.28 | 1.20 |
 | mux.read_err_vref_pct | 0.5 | 0.010 | 0.014 | 0.009 |
@@ -38,7 +38,7 @@ The settle row misses at every corner, and READY drops at tt and slow. The slots
 
 | Event | tt | slow | fast | Cause |
 |---|---|---|---|---|
-| S_PTAT with TEST at 0.6 V | 12 % low, back after 59.3 us | 12 %, 65.4 us | 12 %, 53.5 us | 0.55 uA pushed into VPTAT |
+| S_PTAT with TEST at 0.6 V | 12 % low, back after 59.3 us | 12 %, 65.5 us | 12 %, 53.5 us | 0.55 uA pushed into VPTAT |
 | S_VBE with TEST at 0 V | 35 % low, 53.8 us, READY low | 35 %, 64.8 us, READY low | 7.5 %, 45.9 us | up to 0.63 uA drawn from VA |
 | S_VREF with TEST at 0 V | 51 % low, 25.2 us | 48 %, 28.8 us | 52 %, 23.2 us | charge sharing of 20 pF with the 12 pF on VREF |
 
@@ -59,7 +59,7 @@ Every attempt at these two rows so far:
 | 4 | VBE and VREF NMOS removed, PMOS alone | slow | not recorded | 92.3 | vbe 1.67 % missed | slow deck run by ngspice directly, previous start cell |
 | 5 | MP_VBE at the VA end, VREF NMOS as two in series | fast | 0 | 52.8 | met | fast deck run by ngspice directly |
 | 5 | same | slow | aborted | aborted | not measured | slow deck run by ngspice directly, previous start cell, without maxord=1 |
-| 6 | change 5 in the schematic (as drawn now) | tt, slow, fast | 1, 1, 0 | 59.3, 65.4, 53.5 | met | `signoff sim signoff/arcrest.toml mux --corner CORNER -j 1` |
+| 6 | change 5 in the schematic (as drawn now) | tt, slow, fast | 1, 1, 0 | 59.3, 65.5, 53.5 | met | `signoff sim signoff/arcrest.toml mux --corner CORNER -j 1` |
 | 7 | change 6 with MP_VBE as a current limiter (W/L 0.15u/1u) and R_ISO_VBE cut to 12 segments (0.67 MOhm) | tt | 0 | 66.3 | met (vbe 1.14 %) | deck run by ngspice directly, mux netlist changed, maxord=1 |
 | 7 | same | slow | 0 | 67.3 | met (vbe 1.08 %) | same |
 | 7 | same | fast | 0 | 73.8 | vbe 2.06 % missed | same |
