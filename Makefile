@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists symbols sim check unit clean
+.PHONY: all netlists symbols sim check unit clean crossings injector-ends second-order
 
 all: netlists
 
@@ -29,6 +29,29 @@ symbols:
 # Typical power-up: VREF, start-up time and supply current
 sim: netlists
 	signoff sim signoff/arcrest.toml power_up --corner tt --samples 0 --at ramp_us=10
+
+# Each block's shortest bench at the crossings of the ranges, outside CI
+CROSSINGS := ff_hot_low,ss_cold_high,ss_bcs,ff_wcs
+CROSSING_BENCHES := power_up injector detector loop mux
+JOBS ?= 4
+
+crossings: netlists
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	  echo "== crossings: $$bench"; \
+	  signoff sim corners/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
+	    $$( [ $$bench = power_up ] && echo --at ramp_us=10 ) -j $(JOBS) \
+	    --out build/signoff/crossings.$$bench || status=1; \
+	done; exit $$status
+
+# Start-up Monte Carlo at both ends of the injector current, outside CI
+injector-ends: netlists
+	signoff sim corners/injector_ends.toml power_up --corner inj_low,inj_high --samples 40 \
+	  --at ramp_us=1000 -j $(JOBS) --out build/signoff/injector_ends
+
+# Power-up and enable pulses at tt with second-order integration, outside CI
+second-order: netlists
+	signoff sim signoff/arcrest.toml power_up en_pulse --corner tt --samples 0 \
+	  -D maxord=2 -j $(JOBS) --out build/signoff/second_order
 
 # Known-answer tests of the bench measurements
 unit:

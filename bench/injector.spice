@@ -27,7 +27,7 @@ cready ready 0 50f
 * Threshold of READY
 vhalf half 0 {vdd/2}
 
-.save v(vref) v(ready) v(half) @n.xdut.xstart.xminj.nsg13_lv_nmos[ids]
+.save v(vref) v(ready) v(half) @n.xdut.xstart.xminj.nsg13_lv_nmos[ids] @n.xdut.xstart.xmskew2.nsg13_lv_nmos[ids]
 .tran 0.1u 100u 0 0.2u
 
 .control
@@ -53,11 +53,17 @@ if ready_min lt half_v
 end
 echo "READY rose at $&t_ready s"
 
-* Injector current once released, before INJ_OFF rises
-let i_inj = 1
-meas tran i_inj avg @n.xdut.xstart.xminj.nsg13_lv_nmos[ids] from=40u to=59u
-if abs(i_inj) lt 0.5
-  let i_inj_ua = abs(i_inj)*1e6
+* Injector current once released, before INJ_OFF rises: the PG pull-down and the skew stack on VB
+let i_pg = 1
+let i_skew = 1
+meas tran i_pg avg @n.xdut.xstart.xminj.nsg13_lv_nmos[ids] from=40u to=59u
+meas tran i_skew avg @n.xdut.xstart.xmskew2.nsg13_lv_nmos[ids] from=40u to=59u
+if abs(i_pg) lt 0.5 and abs(i_skew) lt 0.5
+  let i_pg_ua = abs(i_pg)*1e6
+  let i_skew_ua = abs(i_skew)*1e6
+  let i_inj_ua = i_pg_ua + i_skew_ua
+  echo "i_pg_ua = $&i_pg_ua"
+  echo "i_skew_ua = $&i_skew_ua"
   echo "i_inj_ua = $&i_inj_ua"
 end
 

@@ -40,6 +40,7 @@ cready ready 0 50f
 .option klu rshunt=1e12
 
 .control
+shell rm -f loop.dat
 optran 0 0 0 100n 100u 0
 
 * Check the operating point
@@ -84,19 +85,11 @@ let loop_desense = mag(1 + loop_gain)
 let dc_gain_db = loop_db[0]
 echo "dc_gain_db = $&dc_gain_db"
 
-* Phase margin at the unity-gain frequency
-let ugf = 0
-meas ac ugf when loop_db=0 fall=1
-if ugf le 0
-  echo "error: the loop gain never falls through 0 dB"
-  quit 1
-end
-let ugf_mhz = ugf/1e6
-let phase_at_ugf = 0
-meas ac phase_at_ugf find loop_phase at=$&ugf
-let pm_deg = 180 + phase_at_ugf - 360*floor((180 + phase_at_ugf)/360)
-echo "ugf_mhz = $&ugf_mhz"
-echo "pm_deg = $&pm_deg"
+* Write the loop gain for bench/measure.py, which finds the unity-gain frequency and the signed margin
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata loop.dat loop_db loop_phase
 
 * Loop gain at 100 kHz
 let desense_100k = 0

@@ -143,7 +143,8 @@ def edges(times, values, threshold):
 
 def power_up(folder):
     table = read_table(os.path.join(folder, "power_up.dat"),
-                       ["time", "v(vref)", "v(ready)", "v(supply)", "i(vsup)", "v(ramp_us)"])
+                       ["time", "v(vref)", "v(ready)", "v(supply)", "i(vsup)", "v(ramp_us)",
+                        "v(xdut.vb)", "v(xdut.va)"])
     times = table["time"]
     vref = table["v(vref)"]
     supply_end = table["v(supply)"][-1]
@@ -159,8 +160,12 @@ def power_up(folder):
     settle = settle_time(times, vref, reach, final, 0.01)
     started = int(table["v(ready)"][-1] > supply_end / 2 and final > 0.45)
     current = -average(times, table["i(vsup)"], times[-1] - 10e-6, times[-1])
+
+    # The loop holds VB - VA at the amplifier's offset, as in the offset bench
+    offset = average(times, table["v(xdut.vb)"], times[-1] - 10e-6, times[-1]) \
+        - average(times, table["v(xdut.va)"], times[-1] - 10e-6, times[-1])
     return {"vref_v": final, "settle_us": settle * 1e6, "started": started,
-            "idd_ua": current * 1e6}
+            "idd_ua": current * 1e6, "vref_peak_v": max(vref), "vb_va_mv": offset * 1e3}
 
 
 def en_pulse(folder):
@@ -197,6 +202,39 @@ def en_pulse(folder):
         raise MeasureError("READY never rose again after a pulse longer than 1 us")
     return {"restart_us": restart * 1e6, "ready_stale_count": stale,
             "ready_min_us": min(ready_times) * 1e6}
+
+
+def phase_margin(frequency, gain_db, phase_deg):
+    """Unity-gain frequency and signed phase margin of a loop gain.
+
+    The phase is unwrapped from the lowest frequency and referred to the nearest
+    multiple of 360 degrees there, which is the phase of a negative-feedback loop
+    gain at DC. A lag of more than 180 degrees at unity gain gives a negative margin.
+    """
+    if gain_db[0] <= 0:
+        raise MeasureError(f"the loop gain is {gain_db[0]:g} dB at {frequency[0]:g} Hz, so there is no loop")
+    unwrapped = [phase_deg[0]]
+    for value in phase_deg[1:]:
+        step = value - unwrapped[-1]
+        unwrapped.append(unwrapped[-1] + step - 360 * round(step / 360))
+    reference = 360 * round(unwrapped[0] / 360)
+    if abs(unwrapped[0] - reference) > 45:
+        raise MeasureError(f"the loop gain's phase is {unwrapped[0]:g} degrees at {frequency[0]:g} Hz, "
+                           f"not near 0, so the loop is not negative feedback there")
+    for index in range(1, len(frequency)):
+        if gain_db[index - 1] >= 0 > gain_db[index]:
+            share = gain_db[index - 1] / (gain_db[index - 1] - gain_db[index])
+            low, high = math.log(frequency[index - 1]), math.log(frequency[index])
+            crossing = math.exp(low + share * (high - low))
+            phase = unwrapped[index - 1] + share * (unwrapped[index] - unwrapped[index - 1])
+            return crossing, 180 - (reference - phase)
+    raise MeasureError("the loop gain never falls through 0 dB")
+
+
+def loop(folder):
+    table = read_table(os.path.join(folder, "loop.dat"), ["frequency", "loop_db", "loop_phase"])
+    crossing, margin = phase_margin(table["frequency"], table["loop_db"], table["loop_phase"])
+    return {"ugf_mhz": crossing / 1e6, "pm_deg": margin}
 
 
 def working_state(vref, vdet, ready, supply):
@@ -257,7 +295,7 @@ def psrr(folder):
             "psrr_1m_db": interpolate(frequency, rejection, 1e6)}
 
 
-BENCHES = {"power_up": power_up, "en_pulse": en_pulse, "tempco": tempco, "psrr": psrr}
+BENCHES = {"power_up": power_up, "en_pulse": en_pulse, "tempco": tempco, "psrr": psrr, "loop": loop}
 
 
 def main(arguments):

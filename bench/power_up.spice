@@ -28,7 +28,7 @@ ctest test 0 20p
 rtest test 0 100meg
 cready ready 0 50f
 
-.save v(vref) v(ready) v(supply) v(ramp_us) i(vsup)
+.save v(vref) v(ready) v(supply) v(ramp_us) i(vsup) v(xdut.vb) v(xdut.va)
 .tran 0.1u {t_stop} 0 0.25u
 
 * Write the waveforms for bench/measure.py
@@ -38,6 +38,6 @@ rusage totcputime
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata power_up.dat v(vref) v(ready) v(supply) i(vsup) v(ramp_us)
+wrdata power_up.dat v(vref) v(ready) v(supply) i(vsup) v(ramp_us) v(xdut.vb) v(xdut.va)
 .endc
 .end

@@ -77,9 +77,9 @@ class Figures(unittest.TestCase):
 
 
 class PowerUp(unittest.TestCase):
-    columns = ["time", "v(vref)", "v(ready)", "v(supply)", "i(vsup)", "v(ramp_us)"]
+    columns = ["time", "v(vref)", "v(ready)", "v(supply)", "i(vsup)", "v(ramp_us)", "v(xdut.vb)", "v(xdut.va)"]
 
-    def rows(self, tau, current=15e-6, ramp_us=10.0, vdd=1.2):
+    def rows(self, tau, current=15e-6, ramp_us=10.0, vdd=1.2, offset=0.4e-3):
         ramp = ramp_us * 1e-6
         times = [k * 20e-9 for k in range(int((ramp + 40e-6) / 20e-9) + 1)]
         vref = exponential(times, ramp * 0.5, 0.6, tau)
@@ -87,7 +87,7 @@ class PowerUp(unittest.TestCase):
         for t, v in zip(times, vref):
             supply = vdd * min(1.0, t / ramp)
             ready = supply if t > ramp else 0.0
-            rows.append((t, v, ready, supply, -current, ramp_us))
+            rows.append((t, v, ready, supply, -current, ramp_us, 0.62 + offset, 0.62))
         return rows
 
     def test_known_answer(self):
@@ -100,9 +100,19 @@ class PowerUp(unittest.TestCase):
         self.assertAlmostEqual(figures["vref_v"], 0.6, delta=1e-6)
         self.assertEqual(figures["started"], 1)
         self.assertAlmostEqual(figures["idd_ua"], 15.0, delta=1e-6)
+        self.assertAlmostEqual(figures["vb_va_mv"], 0.4, delta=1e-6)
+
+    def test_peak_and_offset_sign(self):
+        rows = self.rows(2e-6, offset=-0.7e-3)
+        rows[100] = rows[100][:1] + (0.94,) + rows[100][2:]
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "power_up.dat", self.columns, rows)
+            figures = measure.power_up(folder)
+        self.assertAlmostEqual(figures["vref_peak_v"], 0.94, delta=1e-9)
+        self.assertAlmostEqual(figures["vb_va_mv"], -0.7, delta=1e-6)
 
     def test_not_started(self):
-        rows = [(t, 0.001, 0.0, s, i, r) for (t, _, _, s, i, r) in self.rows(2e-6)]
+        rows = [(t, 0.001, 0.0, s, i, r, b, a) for (t, _, _, s, i, r, b, a) in self.rows(2e-6)]
         with tempfile.TemporaryDirectory() as folder:
             write_table(folder, "power_up.dat", self.columns, rows)
             self.assertEqual(measure.power_up(folder)["started"], 0)
@@ -126,8 +136,8 @@ class PowerUp(unittest.TestCase):
 
     def test_missing_column(self):
         with tempfile.TemporaryDirectory() as folder:
-            rows = [row[:5] for row in self.rows(2e-6)]
-            write_table(folder, "power_up.dat", self.columns[:5], rows)
+            rows = [row[:7] for row in self.rows(2e-6)]
+            write_table(folder, "power_up.dat", self.columns[:7], rows)
             with self.assertRaises(measure.MeasureError):
                 measure.power_up(folder)
 
@@ -137,6 +147,94 @@ class PowerUp(unittest.TestCase):
             write_table(folder, "power_up.dat", self.columns, rows)
             with self.assertRaises(measure.MeasureError):
                 measure.power_up(folder)
+
+
+def loop_gain(frequency, dc_gain, poles):
+    """Gain in dB and phase in degrees of dc_gain over a product of real poles."""
+    gain = dc_gain
+    for pole in poles:
+        gain /= complex(1, frequency / pole)
+    return 20 * math.log10(abs(gain)), math.degrees(math.atan2(gain.imag, gain.real))
+
+
+def expected_margin(dc_gain, poles):
+    """Unity-gain frequency by bisection on |T| and the margin from the pole phases."""
+    low, high = 1.0, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if loop_gain(middle, dc_gain, poles)[0] > 0:
+            low = middle
+        else:
+            high = middle
+    return low, 180 - sum(math.degrees(math.atan(low / pole)) for pole in poles)
+
+
+class PhaseMargin(unittest.TestCase):
+    frequencies = [0.1 * 10 ** (k / 20) for k in range(181)]
+    stable = (1e4, [10.0, 70.71e3])
+    unstable = (1e4, [10.0, 23.0e3, 23.0e3])
+
+    def table(self, dc_gain, poles, wrap=True, offset=0.0):
+        rows = []
+        for frequency in self.frequencies:
+            gain_db, phase = loop_gain(frequency, dc_gain, poles)
+            rows.append((frequency, gain_db, phase + offset))
+        if not wrap:
+            unwrapped = [rows[0]]
+            for row in rows[1:]:
+                step = row[2] - unwrapped[-1][2]
+                unwrapped.append((row[0], row[1], unwrapped[-1][2] + step - 360 * round(step / 360)))
+            rows = unwrapped
+        return rows
+
+    def margin(self, rows):
+        frequency, gain_db, phase = (list(column) for column in zip(*rows))
+        return measure.phase_margin(frequency, gain_db, phase)
+
+    def test_stable_loop(self):
+        crossing, expected = expected_margin(*self.stable)
+        self.assertAlmostEqual(expected, 45.0, delta=0.1)
+        found, margin = self.margin(self.table(*self.stable))
+        self.assertAlmostEqual(margin, expected, delta=0.3)
+        self.assertAlmostEqual(found / crossing, 1.0, delta=0.01)
+
+    def test_unstable_loop_is_negative(self):
+        crossing, expected = expected_margin(*self.unstable)
+        self.assertAlmostEqual(expected, -20.0, delta=0.3)
+        for wrap in (True, False):
+            found, margin = self.margin(self.table(*self.unstable, wrap=wrap))
+            self.assertAlmostEqual(margin, expected, delta=0.3)
+            self.assertAlmostEqual(found / crossing, 1.0, delta=0.01)
+
+    def test_phase_offset_by_turns(self):
+        _, expected = expected_margin(*self.unstable)
+        for offset in (360.0, -360.0, 720.0):
+            _, margin = self.margin(self.table(*self.unstable, offset=offset))
+            self.assertAlmostEqual(margin, expected, delta=0.3)
+
+    def test_positive_feedback(self):
+        with self.assertRaises(measure.MeasureError):
+            self.margin(self.table(*self.stable, offset=180.0))
+
+    def test_no_crossing(self):
+        rows = [(f, g + 200, p) for f, g, p in self.table(*self.stable)]
+        with self.assertRaises(measure.MeasureError):
+            self.margin(rows)
+
+    def test_no_gain(self):
+        rows = [(f, g - 100, p) for f, g, p in self.table(*self.stable)]
+        with self.assertRaises(measure.MeasureError):
+            self.margin(rows)
+
+    def test_loop_file(self):
+        columns = ["frequency", "loop_db", "loop_phase"]
+        _, expected = expected_margin(*self.unstable)
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "loop.dat", columns, self.table(*self.unstable))
+            self.assertAlmostEqual(measure.loop(folder)["pm_deg"], expected, delta=0.3)
+            os.remove(os.path.join(folder, "loop.dat"))
+            with self.assertRaises(measure.MeasureError):
+                measure.loop(folder)
 
 
 class EnablePulses(unittest.TestCase):

@@ -274,17 +274,27 @@ C {lab_pin.sym} 2940 -280 0 0 {name=l198 lab=INJ_B}
 C {lab_pin.sym} 2980 -250 0 1 {name=l199 lab=VSS}
 C {lab_pin.sym} 2980 -280 0 1 {name=l200 lab=VSS}
 T {MINJ 0.3 x 16 um at VGS = VDD: 2.0 uA to 3.0 uA from PG at every corner, with PG anywhere from 0.5 V to VDD} -640 -230 0 0 0.22 0.22 {}
-T {MSKEW: three 0.15 x 40 um in series, 0.11 uA to 0.18 uA at the working VB, 33 mV to 53 mV across R2B in the start direction} -640 -208 0 0 0.22 0.22 {}
+T {MSKEW2 to MSKEW0: three 0.15 x 40 um in series, each with a plain name so that a bench can probe it, 0.11 uA to 0.18 uA at the working VB, 33 mV to 53 mV across R2B in the start direction} -640 -208 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -600 -60 0 0 {name=MINJ l=16u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 -90 0 1 {name=l201 lab=PG}
 C {lab_pin.sym} -620 -60 0 0 {name=l202 lab=INJ}
 C {lab_pin.sym} -580 -30 0 1 {name=l203 lab=VSS}
 C {lab_pin.sym} -580 -60 0 1 {name=l204 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -340 -60 0 0 {name=MSKEW[2:0] l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -320 -90 0 1 {name=l205 lab=VB,skew[1:0]}
+C {sg13g2_pr/sg13_lv_nmos.sym} -340 -60 0 0 {name=MSKEW2 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -320 -90 0 1 {name=l205 lab=VB}
 C {lab_pin.sym} -360 -60 0 0 {name=l206 lab=INJ}
-C {lab_pin.sym} -320 -30 0 1 {name=l207 lab=skew[1:0],VSS}
+C {lab_pin.sym} -320 -30 0 1 {name=l207 lab=skew_1}
 C {lab_pin.sym} -320 -60 0 1 {name=l208 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -240 -60 0 0 {name=MSKEW1 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -220 -90 0 1 {name=l904 lab=skew_1}
+C {lab_pin.sym} -260 -60 0 0 {name=l905 lab=INJ}
+C {lab_pin.sym} -220 -30 0 1 {name=l906 lab=skew_0}
+C {lab_pin.sym} -220 -60 0 1 {name=l907 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -140 -60 0 0 {name=MSKEW0 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -120 -90 0 1 {name=l908 lab=skew_0}
+C {lab_pin.sym} -160 -60 0 0 {name=l909 lab=INJ}
+C {lab_pin.sym} -120 -30 0 1 {name=l910 lab=VSS}
+C {lab_pin.sym} -120 -60 0 1 {name=l911 lab=VSS}
 T {Kickback loads: CW_TAP 10 x 10 um (about 150 fF) and CVDET 6 x 6 um (about 55 fF) absorb the gate charge} 460 -230 0 0 0.22 0.22 {}
 T {that MTAP and MDET throw onto the resistor taps at a comparator edge. With 13 fF on TAP the transient} 460 -208 0 0 0.22 0.22 {}
 T {solver stopped at that edge at slow. CVDET with R3D is a time constant near 50 ns.} 460 -186 0 0 0.22 0.22 {}
