@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists symbols sim check unit clean crossings injector-ends second-order
+.PHONY: all netlists layout rules plots symbols sim check unit clean crossings injector-ends second-order
 
 all: netlists
 
@@ -22,6 +22,30 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	  || { cat ../build/netlist/$*.log; exit 1; }
 	@grep -qi '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; exit 1; }
 
+# Draw each block from its Magic script, then add the EXTBlock that Magic leaves out of rppd
+LAYOUTS := arcrest_core arcrest_amp
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+GDS := $(LAYOUTS:%=build/layout/%.gds)
+
+layout: $(GDS)
+
+build/layout/%.gds: layout/%.tcl layout/extblock.py
+	@mkdir -p build/layout
+	@echo "drawing $*"
+	@rm -f $@
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl \
+	  > $*.log 2>&1 < /dev/null || { cat $*.log; exit 1; }
+	@[ -s $@ ] || { cat build/layout/$*.log; echo "no GDS in $@"; exit 1; }
+	@python3 layout/extblock.py $@ || { rm -f $@; exit 1; }
+
+# Measure LU.b and the wide-metal spacing on every drawn block
+rules: layout
+	python3 layout/check_rules.py $(GDS)
+
+# Draw the block pictures of the datasheet
+plots: layout
+	@for cell in $(LAYOUTS); do python3 doc/plot_layout.py build/layout/$$cell.gds doc/$$cell.png || exit 1; done
+
 # Rewrite the symbols from their port lists
 symbols:
 	python3 xschem/make_symbols.py
@@ -32,7 +56,7 @@ sim: netlists
 
 # Each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := ff_hot_low,ss_cold_high,ss_bcs,ff_wcs
-CROSSING_BENCHES := power_up injector detector loop mux
+CROSSING_BENCHES := power_up injector detector loop psrr mux
 JOBS ?= 4
 
 crossings: netlists
@@ -57,8 +81,8 @@ second-order: netlists
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
-# Every check: the measurement tests, the sign-off of each configuration, then the pending list
-check: unit netlists
+# Every check: the measurement and rule tests, the kit rules, the sign-off of each configuration, then the pending list
+check: unit netlists rules
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, and a second reading of the plan added two cases on the test controller. Each row gives the failing case that was shown, its severity, the fix taken into the design (or the reason for none), and the project's test or run that covers it. Rows 11 and 12 concern the test controller, which is not built yet, so their rules stand in the pending list until it is.
+The plan was reviewed before design work began, and a second reading of the plan added two cases on the test controller. Rows 13 to 16 come from a review of the first circuit, read as netlists and waveforms. Each row gives the failing case that was shown, its severity, the fix taken into the design (or the reason for none), and the project's test or run that covers it. Rows 11 and 12 concern the test controller, which is not built yet, so their rules stand in the pending list until it is.
 
 .. list-table::
    :header-rows: 1
@@ -85,3 +85,28 @@ The plan was reviewed before design work began, and a second reading of the plan
      - Not built yet. The transistors confirm the case: after an EN pulse, READY rises 0.59 us after EN at fast (30 cycles of 50 MHz), 0.69 us at tt and 1.00 us at slow, so a 64-cycle minimum fails every part at every corner. The minimum must be dropped from the pass condition (the tester judges the reported count) or set below the shortest EN-to-READY time simulated at fast with the largest injector current.
      - en_pulse prints ready_min_us at every corner (``signoff run signoff/arcrest.toml`` at commit 6db9457); ctrl_bench (pending)
      - open, pending
+   * - 13
+     - The loop bench folded the phase margin into 0 to 360 degrees, so a loop lagging 200 degrees at unity gain read 340 degrees and met loop_pm.
+     - high
+     - The margin is now signed: the phase is unwrapped from the lowest frequency, referred to the nearest whole turn there, and 180 degrees less the lag at unity gain is reported. A loop with positive feedback at low frequency, or none, gives no figure.
+     - known-answer tests with a 45 degree and a -20 degree loop in tests/test_measure.py (``make unit``); loop_pm at every corner
+     - met: 77.4, 82.7 and 70.6 degrees at tt, slow and fast (``signoff sim signoff/arcrest.toml loop`` on a clone of commit 9dab89f, doc/notes/loop-margin.md)
+   * - 14
+     - i_inj_ua read MINJ alone, so a skew stack on VB that never lets go would pass inj_current.
+     - medium
+     - The bench sums MINJ and the skew stack. Because the stack's 0.18 uA would still pass the 0.5 uA limit, the project row inj_leak holds the sum to the plan's 10 nA release budget.
+     - inj_current and inj_leak at every corner; the planted fault skew_ignores_ready, caught by inj_leak
+     - met: 2.1 nA at most (fast); the fault gives 0.184 uA at tt and fails inj_leak (doc/notes/injector-figure.md)
+   * - 15
+     - VREF follows the supply during power-up until the supply check releases the injector, up to about 0.94 V at slow, and nothing reported it.
+     - low
+     - No circuit change, because no row is affected. The power-up bench prints the peak as vref_peak_v, and the start-up note and the datasheet explain it.
+     - power_up prints vref_peak_v at every corner and in the Monte Carlo
+     - done: 0.936 V (10 us ramp) and 0.905 V (1 ms ramp) at slow (doc/notes/start-slow-ramp.md)
+   * - 16
+     - Every bench integrates with backward Euler, which damps ringing, so a lightly damped start-up could look settled.
+     - low
+     - One run of power_up (both ramps) and en_pulse at tt with second-order Gear. Every figure moved by less than a tenth of its margin, so the rows keep backward Euler.
+     - ``make second-order`` (outside CI)
+     - done: settle 2.145 us against 2.296 us, restart 10.73 us against 10.44 us (doc/notes/integration-order.md)
+

@@ -17,45 +17,32 @@ C {lab_pin.sym} 220 -280 0 0 {name=l5 lab=VB}
 C {lab_pin.sym} 180 -250 0 0 {name=l6 lab=VB}
 C {lab_pin.sym} 220 -220 0 0 {name=l7 lab=VPTAT}
 C {lab_pin.sym} 220 -250 0 0 {name=l8 lab=VSS}
-T {Unit segment 1.2 x 8.5 um, about 1.89 kOhm. Every resistor is a string of it so the ratios track} -200 -130 0 0 0.3 0.3 {}
-T {R1: 20 segments, 204 um2, sets the PTAT current near 1.5 uA} -200 -100 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -100 0 0 0 {name=R1[19:0] w=1.2e-6 l=8.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -100 -30 0 0 {name=l9 lab=VPTAT,r1_[18:0]}
-C {lab_pin.sym} -100 30 0 0 {name=l10 lab=r1_[18:0],VSS}
-T {R2A: 39 + 8 + 109 segments, taps at 0.750 and 0.699 of VA for the detector} -200 100 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -100 200 0 0 {name=R2A_TOP[38:0] w=1.2e-6 l=8.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -100 170 0 0 {name=l11 lab=VA,r2a_top_[37:0]}
-C {lab_pin.sym} -100 230 0 0 {name=l12 lab=r2a_top_[37:0],VTAP_HI}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R2A_MID[7:0] w=1.2e-6 l=8.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 170 0 0 {name=l13 lab=VTAP_HI,r2a_mid_[6:0]}
-C {lab_pin.sym} 0 230 0 0 {name=l14 lab=r2a_mid_[6:0],VTAP_LO}
-C {sg13g2_pr/rppd.sym} 100 200 0 0 {name=R2A_BOT[108:0] w=1.2e-6 l=8.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 170 0 0 {name=l15 lab=VTAP_LO,r2a_bot_[107:0]}
-C {lab_pin.sym} 100 230 0 0 {name=l16 lab=r2a_bot_[107:0],VSS}
-T {R2B: 156 segments, equal to R2A so VA and VB see the same VBE leg} -200 300 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -100 400 0 0 {name=R2B[155:0] w=1.2e-6 l=8.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -100 370 0 0 {name=l17 lab=VB,r2b_[154:0]}
-C {lab_pin.sym} -100 430 0 0 {name=l18 lab=r2b_[154:0],VSS}
-T {R3: 89 segments for 0.600 V, R3D: four times R3 for the quarter-size detector leg} -200 500 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} -100 600 0 0 {name=R3[88:0] w=1.2e-6 l=8.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -100 570 0 0 {name=l19 lab=VREF,r3_[87:0]}
-C {lab_pin.sym} -100 630 0 0 {name=l20 lab=r3_[87:0],VSS}
-C {sg13g2_pr/rppd.sym} 100 600 0 0 {name=R3D[355:0] w=1.2e-6 l=8.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 570 0 0 {name=l21 lab=VDET,r3d_[354:0]}
-C {lab_pin.sym} 100 630 0 0 {name=l22 lab=r3d_[354:0],VSS}
-T {Estimated wire loads until the core is drawn} 300 -130 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CW_VA model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 400 -30 0 0 {name=l23 lab=VA}
-C {lab_pin.sym} 400 30 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=CW_VB model=cap_cmim w=8.0e-6 l=8.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 500 -30 0 0 {name=l25 lab=VB}
-C {lab_pin.sym} 500 30 0 0 {name=l26 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CW_VPTAT model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 -30 0 0 {name=l27 lab=VPTAT}
-C {lab_pin.sym} 600 30 0 0 {name=l28 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=CW_VDET model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 700 -30 0 0 {name=l29 lab=VDET}
-C {lab_pin.sym} 700 30 0 0 {name=l30 lab=VSS}
+T {Unit segment 1.2 x 18.9 um, about 4.2 kOhm. Every resistor is a string of it so the ratios track, and 349 segments keep every run short} -200 -130 0 0 0.3 0.3 {}
+T {R1: 9 segments, 204 um2, sets the PTAT current near 1.5 uA} -200 -100 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -100 0 0 0 {name=R1[8:0] w=1.2e-6 l=18.9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 -30 0 0 {name=l9 lab=VPTAT,r1_[7:0]}
+C {lab_pin.sym} -100 30 0 0 {name=l10 lab=r1_[7:0],VSS}
+T {R2A: 17 + 4 + 49 segments, taps at 0.757 and 0.700 of VA for the detector. R2/R1 = 7.78 for zero slope} -200 100 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -100 200 0 0 {name=R2A_TOP[16:0] w=1.2e-6 l=18.9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 170 0 0 {name=l11 lab=VA,r2a_top_[15:0]}
+C {lab_pin.sym} -100 230 0 0 {name=l12 lab=r2a_top_[15:0],VTAP_HI}
+C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R2A_MID[3:0] w=1.2e-6 l=18.9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 170 0 0 {name=l13 lab=VTAP_HI,r2a_mid_[2:0]}
+C {lab_pin.sym} 0 230 0 0 {name=l14 lab=r2a_mid_[2:0],VTAP_LO}
+C {sg13g2_pr/rppd.sym} 100 200 0 0 {name=R2A_BOT[48:0] w=1.2e-6 l=18.9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 170 0 0 {name=l15 lab=VTAP_LO,r2a_bot_[47:0]}
+C {lab_pin.sym} 100 230 0 0 {name=l16 lab=r2a_bot_[47:0],VSS}
+T {R2B: 70 segments, equal to R2A so VA and VB see the same VBE leg} -200 300 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -100 400 0 0 {name=R2B[69:0] w=1.2e-6 l=18.9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 370 0 0 {name=l17 lab=VB,r2b_[68:0]}
+C {lab_pin.sym} -100 430 0 0 {name=l18 lab=r2b_[68:0],VSS}
+T {R3: 40 segments for 0.600 V, R3D: four times R3 for the quarter-size detector leg} -200 500 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -100 600 0 0 {name=R3[39:0] w=1.2e-6 l=18.9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 570 0 0 {name=l19 lab=VREF,r3_[38:0]}
+C {lab_pin.sym} -100 630 0 0 {name=l20 lab=r3_[38:0],VSS}
+C {sg13g2_pr/rppd.sym} 100 600 0 0 {name=R3D[159:0] w=1.2e-6 l=18.9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 570 0 0 {name=l21 lab=VDET,r3d_[158:0]}
+C {lab_pin.sym} 100 630 0 0 {name=l22 lab=r3d_[158:0],VSS}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VA}
 C {iopin.sym} -400 -280 0 0 {name=p2 lab=VB}
 C {iopin.sym} -400 -260 0 0 {name=p3 lab=VPTAT}

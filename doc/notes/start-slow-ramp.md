@@ -73,3 +73,15 @@ The comparators are biased from PG. When the injector lets go, PG steps up and t
 ### Fix
 
 Once RDY is high the supply check is taken out of the gate (MRSUPB parallel to MRSUP, MPSUPEN in series with MPSUP), so it only qualifies the first release. MWEAK was narrowed to 0.3 x 20 um. Each corner now gives a single READY edge on the 1 ms ramp (scratch runs at tt, slow seeds 1 to 4 and fast).
+
+## VREF above its final value during the ramp
+
+While the supply check holds READY low, the injector keeps pulling PG down and HOLD keeps the amplifier's output stage off, so nothing regulates the legs. They conduct as hard as the supply allows, and VREF follows the supply less the legs' drop until the release. At slow the release comes near 0.93 V of supply, so on a 1 ms ramp VREF rides at up to about 0.9 V for roughly half the ramp. On a 10 us ramp the release lags the supply, and VREF peaks higher before the loop pulls it back within 10.4 us. The power-up bench prints the peak as vref_peak_v, a figure without a row, and the datasheet gives it so that a user of VREF knows what the load sees during power-up.
+
+| Corner | Peak, 10 us ramp | Peak, 1 ms ramp |
+|---|---|---|
+| tt | 0.603 V | 0.805 V |
+| slow | 0.936 V | 0.905 V |
+| fast | 0.601 V | 0.629 V |
+
+Run: `signoff sim signoff/arcrest.toml power_up --corner tt,slow,fast --samples 0 --at ramp_us=10,1000` on a clone of commit 9dab89f (schematic). In the start-up Monte Carlo at slow the peak spreads from 0.895 V to 0.915 V (doc/notes/injector-ends.md).
