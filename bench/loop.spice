@@ -37,7 +37,9 @@ cready ready 0 50f
 * start-up cell acts as in silicon, and the bench rejects any state but the working one.
 * A 1 TOhm shunt on every node keeps that transient off a singular matrix in the resistor
 * model, as some mismatch draws need in bench/offset.spice, and leaves the loop gain as it is.
-.option klu rshunt=1e12
+* The sparse solver replaces KLU here: with the drawn amplifier at fast, KLU gave a loop
+* gain 37 dB low in the AC sweeps, while the operating point agreed.
+.option sparse rshunt=1e12
 
 .control
 shell rm -f loop.dat

@@ -26,7 +26,9 @@ cready ready 0 50f
 * applies the supply as a step and lets the part settle for 100 us, more than 30 VREF
 * time constants. A 10 us supply ramp there stops on a too small time step at the slow
 * corner. The AC sweep repeats the same power-up for its own operating point.
-.option klu
+* The sparse solver replaces KLU, which gave a wrong loop gain in the AC sweeps of the
+* loop bench with the drawn amplifier at fast.
+.option sparse
 
 * Write the rejection for bench/measure.py, never leaving an older table behind
 .control

@@ -55,10 +55,12 @@ C {lab_pin.sym} 20 100 0 0 {name=l32 lab=VSS}
 T {Sink gate filter RF, CF: about 1 MOhm and 2 pF, a pole near 80 kHz} 500 -250 0 0 0.25 0.25 {}
 T {M4 of arcrest_sum copies PG into IBIAS. Unfiltered, the sink returns that copy to PG as positive feedback and the margin falls to about 45 degrees} 500 -225 0 0 0.25 0.25 {}
 T {RF is rppd because a MOS resistor with its gate on VDD couples supply ripple into the sink gate} 500 -200 0 0 0.25 0.25 {}
+T {CF is two 30 x 21.6 um units, the 1296 um2 of one 36 um square, because the layout generator stops at 30 um} 500 -175 0 0 0.25 0.25 {}
+T {RF keeps l=96u b=19. The layout draws it as 20 straight 96 um bars in series, within 0.5 % of the bent model} 500 -150 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 550 -100 0 0 {name=RF w=0.5e-6 l=96e-6 model=rppd body=VSS spiceprefix=X b=19 m=1}
 C {lab_pin.sym} 550 -130 0 0 {name=l33 lab=IBIAS}
 C {lab_pin.sym} 550 -70 0 0 {name=l34 lab=SINK_GATE}
-C {sg13g2_pr/cap_cmim.sym} 750 -100 0 0 {name=CF model=cap_cmim w=36.0e-6 l=36.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 750 -100 0 0 {name=CF[1:0] model=cap_cmim w=30.0e-6 l=21.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 750 -130 0 0 {name=l35 lab=SINK_GATE}
 C {lab_pin.sym} 750 -70 0 0 {name=l36 lab=VSS}
 T {Miller capacitor CC: two 30 um squares, about 2.7 pF, unity gain 0.47 to 0.49 MHz over the corners} 500 -560 0 0 0.25 0.25 {}
@@ -101,16 +103,6 @@ C {lab_pin.sym} 1270 120 0 0 {name=l61 lab=EN_B}
 C {lab_pin.sym} 1230 150 0 0 {name=l62 lab=EN}
 C {lab_pin.sym} 1270 180 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 1270 150 0 0 {name=l64 lab=VSS}
-T {Estimated wire loads until the block is drawn} 500 20 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 550 100 0 0 {name=CW_FIRST model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 550 70 0 0 {name=l65 lab=FIRST}
-C {lab_pin.sym} 550 130 0 0 {name=l66 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 700 100 0 0 {name=CW_IBIAS model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 700 70 0 0 {name=l67 lab=IBIAS}
-C {lab_pin.sym} 700 130 0 0 {name=l68 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 850 100 0 0 {name=CW_OUT model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 850 70 0 0 {name=l69 lab=OUT}
-C {lab_pin.sym} 850 130 0 0 {name=l70 lab=VSS}
 C {iopin.sym} -500 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -500 -280 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -500 -260 0 0 {name=p3 lab=INP}
