@@ -13,3 +13,7 @@ signoff/arcrest_core.toml judges the drawing (kind analog): drc, lvs and pex, an
 | Two spare slots floating at each end of the path | the shorting bar reached only the slot next to the dummy column | bar widened over every spare slot; with three spares after the unit change it again reached only two, and lvs reported four loose rppd ends, so the bar now spans the spare count |
 | Every run log held 1727 node voltages | a `.op` card in the ratio bench | `op` inside `.control` |
 | Via stacks up to Metal4 in every bipolar | the stack helper always climbed to Metal4 | it takes a top layer |
+
+## Extracted bipolars
+
+The schematic gives every npn13G2 selft=0, because the thermal node stalls the solver at zero current and when cold. The netlist that signoff extracts from the layout carries only nx=1 on each unit, so the extracted core runs with the kit's default selft=1, with self-heating on. At these currents the rise is under 0.1 K, and every extracted run at the slow, cold corner converged, the start-up Monte Carlo included, so nothing was changed. A layout cannot carry a simulation switch, and the project does not rewrite signoff's netlist.
