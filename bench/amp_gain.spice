@@ -33,9 +33,9 @@ rservo sense inn 1meg
 cservo inn 0 1
 
 * A 1 TOhm shunt on every node keeps the first operating point off a singular matrix at
-* MILLER, which only RZ ties to DC. The sparse solver replaces KLU, which gave wrong AC
-* results in the loop bench with the drawn amplifier.
-.option sparse rshunt=1e12
+* MILLER, which only RZ ties to DC. The sparse solver with a pivot threshold of 0.1
+* replaces KLU, as in the other AC benches (doc/notes/ac-solver.md).
+.option sparse pivrel=0.1 rshunt=1e12
 
 .control
 op

@@ -37,9 +37,9 @@ cready ready 0 50f
 * start-up cell acts as in silicon, and the bench rejects any state but the working one.
 * A 1 TOhm shunt on every node keeps that transient off a singular matrix in the resistor
 * model, as some mismatch draws need in bench/offset.spice, and leaves the loop gain as it is.
-* The sparse solver replaces KLU here: with the drawn amplifier at fast, KLU gave a loop
-* gain 37 dB low in the AC sweeps, while the operating point agreed.
-.option sparse rshunt=1e12
+* The sparse solver with a pivot threshold of 0.1 replaces KLU here, because both KLU and
+* the sparse solver's default threshold returned wrong AC solutions (doc/notes/ac-solver.md).
+.option sparse pivrel=0.1 rshunt=1e12
 
 .control
 shell rm -f loop.dat
@@ -66,6 +66,20 @@ if ready_op_v lt vdd_op_v/2 or hold_op_v gt vdd_op_v/2
   echo "error: READY is low or HOLD is high, so the start-up cell is still acting"
   quit 1
 end
+
+* Take the DC slope of VREF from two operating points 10 mV either side of the supply
+let vsup_dc = @vsup[dc]
+let vsup_high = vsup_dc + 0.01
+let vsup_low = vsup_dc - 0.01
+alter vsup dc = $&op1.vsup_high
+op
+let shift_uv = (v(vref) - op1.vref_op_v)*1e6
+set vref_high_uv = $&shift_uv
+alter vsup dc = $&op1.vsup_low
+op
+let shift_uv = (v(vref) - op1.vref_op_v)*1e6
+set vref_low_uv = $&shift_uv
+alter vsup dc = $&op1.vsup_dc
 
 * Inject a voltage
 ac dec 20 0.1 100meg
@@ -105,7 +119,19 @@ end
 set plot_loop = $curplot
 alter @iprobe[acmag] = 0
 alter @vsup[acmag] = 1
-ac dec 20 1k 1meg
+ac dec 20 1 1meg
+
+* Fail an AC solution that disagrees with the DC slope of VREF. Both solvers of ngspice
+* have returned wrong AC solutions of this circuit (doc/notes/ac-solver.md).
+let dc_rejection_db = -db(abs($vref_high_uv - $vref_low_uv)*1e-6/0.02)
+let ac_rejection = -db(v(vref)/v(vdd))
+let ac_rejection_db = ac_rejection[0]
+echo "dc_rejection_db = $&dc_rejection_db"
+echo "ac_rejection_1hz_db = $&ac_rejection_db"
+if abs(ac_rejection_db - dc_rejection_db) gt 1
+  echo "error: the closed-loop AC rejection at 1 Hz is $&ac_rejection_db dB, the DC slope gives $&dc_rejection_db dB"
+  quit 1
+end
 let pg_residual = mag(1 - v(pg)/v(vdd))
 let residual_at_100k = 0
 meas ac residual_at_100k find pg_residual at=100k

@@ -1,19 +1,32 @@
-# KLU in AC analysis
+# AC solutions of the reference
 
 ## Symptom
 
-With the drawn amplifier and core, bench/loop.spice gave a loop gain of 40.1 dB at DC and a unity gain of 7.4 kHz at fast, and 72.3 dB at slow, against 76 dB to 77 dB with the schematic amplifier. The operating point was the same in both (VREF 0.5974 V, PG 0.9002 V, VB - VA 0.12 mV), and the amplifier's own gain inside that loop was 78 dB. Adding two 0 V sources at the amplifier inputs, which changes nothing electrically, brought the figure back to 76.7 dB.
+With the drawn amplifier and core, bench/loop.spice gave a loop gain of 40.1 dB at DC and a unity gain of 7.4 kHz at fast with KLU, against 76 dB to 77 dB with the schematic amplifier. The operating point was the same (VREF 0.5974 V, PG 0.9002 V, VB - VA 0.12 mV), and the amplifier's own gain inside that loop was 78 dB. With the sparse solver the same deck gave 76.7 dB. The sparse solver in turn gave a PSRR of 30.8 dB from DC to 1 kHz at slow on the schematics, where KLU gave 44.2 dB.
 
 ## Cause
 
-The KLU solver returned a wrong solution of the complex AC matrix of this circuit. The extracted netlists add thousands of capacitors from 1e-18 F upward and floating resistor bodies tied off with 1e15 Ohm, which leaves the matrix badly scaled at low frequency. The same deck with the sparse solver, and nothing else changed, gave 76.7 dB at fast.
+The two solvers return different solutions of the same AC matrix, so at least one of them is inaccurate there. The DC slope of VREF against the supply, taken from two operating points 10 mV either side of 1.08 V, is 44.1 dB at slow with either solver (the two Newton solutions agree within 4 nV), so the sparse solver's 30.8 dB was wrong. Newton's method corrects an inaccurate linear solve by iterating, and an AC sweep solves once, which is why only the AC results went wrong. The matrix holds conductances from 1e-15 S (off transistors, resistor bodies tied off at 1e15 Ohm, the 1 TOhm shunts) to 1 S (the supply resistor), and the extracted netlists add thousands of capacitors from 1e-18 F up.
+
+| Case | KLU | sparse, pivrel 1e-3 | sparse, pivrel 0.1 | DC slope |
+|---|---|---|---|---|
+| PSRR at 1 Hz, slow, schematics | 44.2 dB | 30.8 dB | 44.3 dB | 44.1 dB |
+| Loop gain at 0.1 Hz, fast, drawn blocks | 40.1 dB | 76.7 dB | 72.1 dB | |
+
+A pivot threshold of 1 in either solver made a run take over 20 minutes, and those runs were stopped.
 
 ## Fix
 
-The AC benches (loop, psrr and amp_gain) set `.option sparse`, which overrides the `klu` of the configuration in those decks. The transient and DC benches keep KLU, whose VREF agreed with the sparse solver within 20 nV. With the sparse solver and both drawn blocks, `signoff sim signoff/arcrest.toml loop psrr --corner tt,slow,fast` gave:
+The AC benches (loop, psrr and amp_gain) use the sparse solver with a pivot threshold of 0.1 (`.option sparse pivrel=0.1`), which overrides the `klu` of the configuration in those decks. The transient and DC benches keep KLU.
 
-| Corner | Loop DC gain | Unity gain | Phase margin | psrr_lf | psrr_100k |
-|---|---|---|---|---|---|
-| tt | 76.0 dB | 0.527 MHz | 75.2 deg | 64.0 dB | 50.4 dB |
-| slow | 76.2 dB | 0.695 MHz | 74.4 deg | 44.0 dB | 44.0 dB |
-| fast | 76.7 dB | 0.466 MHz | 69.8 deg | 55.3 dB | 53.5 dB |
+The psrr and loop benches now check their own AC solution. Each takes the DC slope of VREF from two operating points 10 mV either side of the supply and fails, printing no figure, when the AC rejection at 1 Hz differs from it by more than 1 dB. With both drawn blocks (`signoff sim signoff/arcrest.toml loop psrr --corner tt,slow,fast` at the commit that added the check):
+
+| Corner | DC slope | psrr at 1 Hz | Loop DC gain | Unity gain | Phase margin | psrr_lf | psrr_100k |
+|---|---|---|---|---|---|---|---|
+| tt | 65.0 dB | 65.3 dB | 76.7 dB | 0.571 MHz | 73.1 deg | 63.8 dB | 49.3 dB |
+| slow | 43.9 dB | 44.0 dB | 76.6 dB | 0.727 MHz | 73.1 deg | 44.0 dB | 43.9 dB |
+| fast | 55.6 dB | 55.4 dB | 72.1 dB | 0.268 MHz | 81.0 deg | 55.2 dB | 52.9 dB |
+
+## What stays open
+
+The check covers the supply path at 1 Hz. It does not prove the loop-gain solutions of the Tian probe. Over the solver settings above the phase margin at fast ranged from 67.6 to 81.0 degrees and the unity gain from 0.27 MHz to 0.47 MHz (the KLU run with its 40 dB gain aside). Every margin is above the 50 degrees of loop_pm, but the loop gain's figures carry that uncertainty, which signoff/pending lists.
