@@ -9,7 +9,7 @@ The sign-off corners pair slow transistors with slow passives, cold and at the l
 | ss_bcs | ss | 1.08 V | -20 C | bcs |
 | ff_wcs | ff | 1.32 V | 110 C | wcs |
 
-You run them with `make crossings`, which calls `signoff sim corners/crossings.toml BENCH --corner ff_hot_low,ss_cold_high,ss_bcs,ff_wcs --samples 0` for power_up (10 us ramp), injector, detector, loop, psrr and mux, and fails when a row is missed. The figures below are from a clone of commit 14c04dc, with the extracted core and amplifier (12 min 20 s on 4 cores). A first run on the schematics with their estimated wire loads, at commit 9dab89f, gave the same findings, with every figure within 2 % of these or closer.
+You run them with `make crossings`, which calls `signoff sim corners/crossings.toml BENCH --corner ff_hot_low,ss_cold_high,ss_bcs,ff_wcs --samples 0` for power_up (10 us ramp), injector, detector, loop, psrr and mux, and fails when a row is missed. The figures below are from a clone of commit 14c04dc, with the extracted core and amplifier (12 min 20 s on 4 cores). A first run on the schematics with their estimated wire loads, at commit 9dab89f, gave the same findings. Both runs took the loop and psrr figures with the sparse solver's default pivoting, before those benches checked their AC solution against a DC slope (doc/notes/ac-solver.md), so those figures carry the uncertainty described there.
 
 ## Results
 
