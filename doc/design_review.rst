@@ -16,21 +16,21 @@ The plan was reviewed before design work began, and a second reading of the plan
    * - 1
      - The textbook zero-slope ratio R2/R1 of 8.8 gives 170 to 200 ppm/C, because the npn13G2 emission coefficient rises with temperature.
      - high
-     - R2/R1 = 7.8 from a core temperature sweep, every resistor a string of one rppd unit segment (R1 20, R2 156, R3 89, R3D 356 segments).
+     - R2/R1 = 7.8 from a core temperature sweep, every resistor a string of one rppd unit segment. The unit is now 1.2 x 18.9 um (R1 9, R2 70, R3 40, R3D 160 segments, R2/R1 = 7.78), which halves the CPU time of every run (doc/notes/resistor-unit.md).
      - tempco row at tt, slow and fast; the sweep in doc/notes/core-temperature-sweep.md
-     - met on the schematic: 11.7, 7.5 and 12.3 ppm/C at tt, slow and fast in ``signoff run signoff/arcrest.toml`` at commit 6db9457; the extracted run is pending
+     - met: 14.1, 9.7 and 14.5 ppm/C at tt, slow and fast on the extracted core and amplifier, in ``.ci/run`` at commit f09c514
    * - 2
      - At slow, -20 C, 1.08 V the Miller capacitor couples the first-stage output down with PG, and the amplifier's output device returns the injector's current, so the legs never start.
      - high
      - HOLD from the start-up block forces the first-stage output to VDD while INJ is high, so the output device is off.
      - mc_start and mc_vref (40 samples, slow, 1 ms ramp); power_up at every corner
-     - met on the schematic: 40 of 40 samples start in ``signoff run signoff/arcrest.toml`` at commit 6db9457; the extracted set is pending
+     - met: 40 of 40 samples start on the extracted core and amplifier and 40 of 40 on the schematics, in ``.ci/run`` at commit f09c514
    * - 3
      - In the resistor-only region VA - VB is below the amplifier's offset, so about half the samples drive toward zero.
      - high
      - A skew current sunk from VB while INJ is high puts the start direction across R2B.
      - mc_start; the start-up Monte Carlo at both ends of the injector current (outside CI, pending)
-     - met on the schematic in mc_start; the run at both ends of the injector current is pending
+     - met: 40 of 40 start at each end of the injector current on the drawn blocks, 21 and 19 of them with the amplifier's offset against the skew (``make injector-ends`` at commit 14c04dc, doc/notes/injector-ends.md)
    * - 4
      - After EN low the unbiased comparator keeps READY high, so INJ never re-arms and the core stays at zero current.
      - high
@@ -60,7 +60,7 @@ The plan was reviewed before design work began, and a second reading of the plan
      - high
      - Loop unity gain of at least 0.35 MHz at every corner, a computed PG tracking residual for the chosen output stage, filter at most 15 pF (10 pF used).
      - psrr_lf, psrr_100k and loop_pm at every corner
-     - met on the schematic: unity gain 0.467 to 0.489 MHz, PSRR 44.3 dB at low frequency and 46.5 dB at 100 kHz at worst, in ``signoff run signoff/arcrest.toml`` at commit 6db9457; the extracted run is pending
+     - met: PSRR 44.0 dB at low frequency and 43.9 dB at 100 kHz at worst on the extracted core and amplifier, in ``.ci/run`` at commit f09c514. The unity gain there is 0.27 to 0.73 MHz, under the plan's 0.35 MHz at fast, and the AC loop-gain figures depend on the solver's pivoting (doc/notes/ac-solver.md, pending)
    * - 9
      - The amplifier's input pair sits in triode at slow, -20 C, 1.08 V with a load at 0.2 V overdrive.
      - medium
@@ -72,7 +72,7 @@ The plan was reviewed before design work began, and a second reading of the plan
      - medium
      - At most 45 s of CPU per 1 ms run (selft = 0, a 40 us tail, a breakpoint at the ramp's end, few saved nodes), CI budgeted by run count.
      - the first 1 ms run's CPU time in doc/notes/power-up-cpu-time.md; the CI run's duration
-     - partly met: a 1 ms run takes 41 to 42 s alone but 59 to 64 s beside other runs, and ``.ci/run`` at commit 1795f2b took 20 min 6 s with one Monte Carlo set. The extracted set needs the run time cut first (pending)
+     - met: with the longer resistor unit, ``.ci/run`` at commit f09c514 ran both Monte Carlo sets in 15 min 49 s on 8 cores and 6747 s of CPU, about 56 minutes on 2 cores (doc/notes/power-up-cpu-time.md)
    * - 11
      - In normal use the tester clock is absent. If the controller registers bgr_en, inj_off or the selects, en_req alone never enables the reference, and an inj_off flop that powers up high blocks start-up.
      - high

@@ -42,3 +42,9 @@ The offset bench finds its operating point with a pseudo-transient from every so
 | a 10 us supply ramp in optran | 2.7 s | every node NaN |
 
 None of them saves enough to pay for a change, so the bench keeps its settings. The 40 samples run at tt only, so the bench takes about 5 minutes of the sign-off run on 8 cores.
+
+## After the resistor unit change
+
+The core's strings now hold 349 segments in place of 777 (doc/notes/resistor-unit.md), and the drawn core and amplifier are simulated extracted. A slow 1 ms power-up with the extracted core took 29 s of CPU beside one other run.
+
+`.ci/run` on a fresh clone of commit f09c514, with an empty HOME, took 15 min 49 s on 8 cores and 6747 s of CPU (6722 s user, 25 s system, from `/usr/bin/time -v`). It runs both Monte Carlo sets (extracted in signoff/arcrest.toml, schematic in signoff/arcrest_schematic.toml), the two drawn-block configurations and the three planted faults. At that CPU time a 2-core machine needs about 56 minutes, inside the 100 minutes that CI allows for it.
