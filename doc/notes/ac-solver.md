@@ -8,6 +8,8 @@ With the drawn amplifier and core, bench/loop.spice gave a loop gain of 40.1 dB 
 
 The two solvers return different solutions of the same AC matrix, so at least one of them is inaccurate there. The DC slope of VREF against the supply, taken from two operating points 10 mV either side of 1.08 V, is 44.1 dB at slow with either solver (the two Newton solutions agree within 4 nV), so the sparse solver's 30.8 dB was wrong. Newton's method corrects an inaccurate linear solve by iterating, and an AC sweep solves once, which is why only the AC results went wrong. The matrix holds conductances from 1e-15 S (off transistors, resistor bodies tied off at 1e15 Ohm, the 1 TOhm shunts) to 1 S (the supply resistor), and the extracted netlists add thousands of capacitors from 1e-18 F up.
 
+The cases were run as scratch copies of decks that `signoff sim` wrote: the PSRR case at commit 14c04dc with `--schematic`, the loop case at commit de5bd19 with both blocks drawn.
+
 | Case | KLU | sparse, pivrel 1e-3 | sparse, pivrel 0.1 | DC slope |
 |---|---|---|---|---|
 | PSRR at 1 Hz, slow, schematics | 44.2 dB | 30.8 dB | 44.3 dB | 44.1 dB |
@@ -19,7 +21,7 @@ A pivot threshold of 1 in either solver made a run take over 20 minutes, and tho
 
 The AC benches (loop, psrr and amp_gain) use the sparse solver with a pivot threshold of 0.1 (`.option sparse pivrel=0.1`), which overrides the `klu` of the configuration in those decks. The transient and DC benches keep KLU.
 
-The psrr and loop benches now check their own AC solution. Each takes the DC slope of VREF from two operating points 10 mV either side of the supply and fails, printing no figure, when the AC rejection at 1 Hz differs from it by more than 1 dB. With both drawn blocks (`signoff sim signoff/arcrest.toml loop psrr --corner tt,slow,fast` at the commit that added the check):
+The psrr and loop benches now check their own AC solution. Each takes the DC slope of VREF from two operating points 10 mV either side of the supply and fails, printing no figure, when the AC rejection at 1 Hz differs from it by more than 1 dB. With both drawn blocks (`signoff sim signoff/arcrest.toml loop psrr --corner tt,slow,fast` with the decks of commit 0efa745, which added the check):
 
 | Corner | DC slope | psrr at 1 Hz | Loop DC gain | Unity gain | Phase margin | psrr_lf | psrr_100k |
 |---|---|---|---|---|---|---|---|

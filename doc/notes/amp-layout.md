@@ -8,11 +8,11 @@ signoff/arcrest_amp.toml judges the drawing (kind analog) with the row amp_gain:
 
 | Corner | Extracted | Schematic |
 |---|---|---|
-| tt | 76.84 dB | 77.04 dB |
+| tt | 76.94 dB | 77.04 dB |
 | slow | 74.77 dB | 74.85 dB |
-| fast | 76.94 dB | 76.76 dB |
+| fast | 76.84 dB | 76.76 dB |
 
-The extracted figures are from `signoff run signoff/arcrest_amp.toml` with the sparse solver in the bench, and the schematic ones from `signoff sim signoff/arcrest_amp.toml amp_gain --corner tt,slow,fast --schematic` with KLU.
+The extracted figures are from `signoff run signoff/arcrest_amp.toml` in `.ci/run` at commit f09c514, with the sparse solver in the bench. The schematic ones are from `signoff sim signoff/arcrest_amp.toml amp_gain --corner tt,slow,fast --schematic` with KLU, run while the block was drawn, before commit de5bd19.
 
 ## Failures met
 

@@ -25,7 +25,7 @@ tests/test_rules.py builds small layouts in code, with a pass and a fail for eac
 | arcrest_core | 110 N+ areas, 2 contacted ties, farthest N+ 17.04 um from a tie | M1.e to M4.e pass, nothing wider than 10 um, no Metal5 or TopMetal2 |
 | arcrest_amp | 13 N+ areas, 4 ties, farthest 8.26 um | M1.e to M5.e pass, M5.f passes, no TopMetal2 |
 
-Run: `python3 layout/check_rules.py build/layout/arcrest_core.gds build/layout/arcrest_amp.gds` on the layouts of this commit. The core's worst point is an npn13G2 collector near the middle of the bipolar array, 2.96 um inside the limit, so a larger array needs another tie strip.
+Run: `make rules` (`python3 layout/check_rules.py build/layout/arcrest_core.gds build/layout/arcrest_amp.gds`) in `.ci/run` at commit f09c514, whose layout scripts are those of commit de5bd19. The core's worst point is an npn13G2 collector near the middle of the bipolar array, 2.96 um inside the limit, so a larger array needs another tie strip.
 
 ## Failures met
 

@@ -45,6 +45,6 @@ None of them saves enough to pay for a change, so the bench keeps its settings. 
 
 ## After the resistor unit change
 
-The core's strings now hold 349 segments in place of 777 (doc/notes/resistor-unit.md), and the drawn core and amplifier are simulated extracted. A slow 1 ms power-up with the extracted core took 29 s of CPU beside one other run.
+The core's strings now hold 349 segments in place of 777 (doc/notes/resistor-unit.md), and the drawn core and amplifier are simulated extracted. A slow 1 ms power-up with the extracted core took 29 s of CPU beside one other run (the deck that `signoff sim` wrote at commit 85cf65d, doc/notes/resistor-unit.md).
 
 `.ci/run` on a fresh clone of commit f09c514, with an empty HOME, took 15 min 49 s on 8 cores and 6747 s of CPU (6722 s user, 25 s system, from `/usr/bin/time -v`). It runs both Monte Carlo sets (extracted in signoff/arcrest.toml, schematic in signoff/arcrest_schematic.toml), the two drawn-block configurations and the three planted faults. At that CPU time a 2-core machine needs about 56 minutes, inside the 100 minutes that CI allows for it.

@@ -1,6 +1,6 @@
 # Resistor unit of the core
 
-The core's resistors were first strings of a 1.2 x 8.5 um rppd segment: R1 20, R2A 39 + 8 + 109, R2B 156, R3 89 and R3D 356 segments, 777 in all. Every string node is a node of every simulation, and the strings took more than half of the CPU time of a power-up run. A tt power-up with a 10 us ramp took 14.4 s of CPU, and 6.4 s with each string replaced by one long resistor of the same length. The drawn array of 949 units with its dummies, extracted with its capacitances, made a 1 ms power-up about 2.4 times slower than the schematic.
+The core's resistors were first strings of a 1.2 x 8.5 um rppd segment: R1 20, R2A 39 + 8 + 109, R2B 156, R3 89 and R3D 356 segments, 777 in all. Every string node is a node of every simulation, and the strings took more than half of the CPU time of a power-up run. A tt power-up with a 10 us ramp took 14.4 s of CPU, and 6.4 s with each string replaced by one long resistor of the same length (scratch copies of the deck that `signoff sim signoff/arcrest.toml power_up` wrote at commit 9dab89f). The drawn array of 949 units with its dummies, extracted with its capacitances, made a 1 ms power-up about 2.4 times slower than the schematic.
 
 ## Change
 
@@ -19,4 +19,4 @@ The taps can only sit on whole segments, and 0.757 was chosen over 0.743 so that
 
 ## Effect
 
-A tt power-up with a 10 us ramp (schematic, scratch deck from the sign-off run) gave VREF 0.59998 V against 0.59947 V and took 9.2 s of CPU against 14.4 s. With the new unit the drawn core holds 349 string units and 162 dummies, and a slow 1 ms power-up with the extracted core took 29 s of CPU against 23 s for the old schematic, both measured as single ngspice runs beside one other run.
+A tt power-up with a 10 us ramp (schematic, the same scratch deck with the new strings) gave VREF 0.59998 V against 0.59947 V and took 9.2 s of CPU against 14.4 s. With the new unit the drawn core holds 349 string units and 162 dummies, and a slow 1 ms power-up with the extracted core took 29 s of CPU against 23 s for the old schematic, both measured as single ngspice runs beside one other run (decks that `signoff sim` wrote at commits 9dab89f and 85cf65d).
