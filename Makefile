@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout rules plots symbols sim check unit clean crossings injector-ends second-order
+.PHONY: all netlists layout rules plots symbols sim check unit clean crossings injector-ends second-order cosim
 
 all: netlists
 
@@ -77,12 +77,19 @@ second-order: netlists
 	signoff sim signoff/arcrest.toml power_up en_pulse --corner tt --samples 0 \
 	  -D maxord=2 -j $(JOBS) --out build/signoff/second_order
 
+# Compile the controller with its tester sequence for the d_cosim bench
+cosim: build/cosim/arcrest_ctrl_cosim.vvp
+
+build/cosim/arcrest_ctrl_cosim.vvp: rtl/arcrest_ctrl.sv tb/ctrl_cosim.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -o $@ -s arcrest_ctrl_cosim rtl/arcrest_ctrl.sv tb/ctrl_cosim.sv
+
 # Known-answer tests of the bench measurements
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
 # Every check: the measurement and rule tests, the kit rules, the sign-off of each configuration, then the pending list
-check: unit netlists rules
+check: unit netlists rules cosim
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

@@ -22,9 +22,9 @@ set pmos_output [magic::gencell_makecell sg13g2::sg13_lv_pmos w 6 l 2 nf 1 guard
 set pmos_switch [magic::gencell_makecell sg13g2::sg13_lv_pmos w 0.5 l 1 nf 1 guard 0 topc 1 botc 0]
 # RZ, straight; bar 0 because bar contacts fail CntB.h1
 set res_zero [magic::gencell_makecell sg13g2::rppd w 0.5 l 110 bar 0]
-# RF (l 96, b 19) as 20 straight bars of its l in one guard ring, joined in series below.
+# RF (l 96, b 4) as 5 straight bars of its l in one guard ring, joined in series below.
 # The generator's snake option leaves the last bend open and the edit cell changed.
-set res_filter [magic::gencell_makecell sg13g2::rppd w 0.5 l 96 nx 20 bar 0]
+set res_filter [magic::gencell_makecell sg13g2::rppd w 0.5 l 96 nx 5 bar 0]
 # Each CC unit
 set cap_miller [magic::gencell_makecell sg13g2::cap_cmim w 30 l 30]
 # Each CF unit: half of 36 x 36 um, since the generator stops at 30 um
@@ -231,27 +231,31 @@ rect nwell -0.4 [expr {$y_rail_well - 0.8}] 57.9 [expr {$y_row_load + 3.6}]
 
 puts "arcrest_amp: placing passives"
 
-# Filter resistor: bars joined at alternate ends, ends at the top of bars 0 and 19.
+# Filter resistor: bars joined at alternate ends, IBIAS at the top of bar 0 and SINK_GATE at
+# the bottom of bar 4, brought up on metal3 beside the array.
 # The generator puts the bars on a 0.98 um pitch with their heads 48.24 um from the centre.
 set rf_x 125.0
 set rf_y 51.0
 place $res_filter RF $rf_x $rf_y
-for {set i 0} {$i < 19} {incr i} {
-    set x [expr {$rf_x - 9.31 + 0.98 * $i}]
+for {set i 0} {$i < 4} {incr i} {
+    set x [expr {$rf_x - 1.96 + 0.98 * $i}]
     set y [expr {$i % 2 == 0 ? $rf_y - 48.24 : $rf_y + 48.24}]
     rect metal1 [expr {$x - 0.23}] [expr {$y - 0.145}] [expr {$x + 0.98 + 0.23}] [expr {$y + 0.145}]
     rect metal2 [expr {$x - 0.18}] [expr {$y - 0.145}] [expr {$x + 0.98 + 0.18}] [expr {$y + 0.145}]
 }
 # Merge EXTBlock over the whole bar array, so that no notch is left between bars
-property dimension MASKHINTS_EXTBLOCK "[expr {$rf_x - 9.76}] [expr {$rf_y - 48.63}] [expr {$rf_x + 9.76}] [expr {$rf_y + 48.63}]"
-set rf_ibias_x [expr {$rf_x - 9.31}]
-set rf_sink_x [expr {$rf_x + 9.31}]
+property dimension MASKHINTS_EXTBLOCK "[expr {$rf_x - 2.41}] [expr {$rf_y - 48.63}] [expr {$rf_x + 2.41}] [expr {$rf_y + 48.63}]"
+set rf_ibias_x [expr {$rf_x - 1.96}]
+set rf_sink_x [expr {$rf_x + 1.96}]
 set rf_top [expr {$rf_y + 48.24}]
+set rf_bottom [expr {$rf_y - 48.24}]
 rect metal2 [expr {$rf_ibias_x - 0.18}] [expr {$rf_top - 0.15}] [expr {$rf_ibias_x + 0.18}] 101.7
 via 2 $rf_ibias_x 101.5
 track_tap IBIAS 101.5 $rf_ibias_x
-rect metal2 [expr {$rf_sink_x - 0.18}] [expr {$rf_top - 0.15}] [expr {$rf_sink_x + 0.18}] 102.7
-via 2 $rf_sink_x 102.5
+rect metal1 [expr {$rf_sink_x - 0.23}] [expr {$rf_bottom - 0.145}] [expr {$rf_sink_x + 0.23}] [expr {$rf_bottom + 0.145}]
+rect metal2 [expr {$rf_sink_x - 0.18}] [expr {$rf_bottom - 0.145}] [expr {$rf_sink_x + 0.18}] [expr {$rf_bottom + 0.145}]
+via 2 $rf_sink_x $rf_bottom
+rect metal3 [expr {$rf_sink_x - 0.2}] $rf_bottom [expr {$rf_sink_x + 0.2}] 102.7
 track_tap SINK_GATE 102.5 $rf_sink_x
 rect metal1 [expr {$rf_x - 0.15}] $y_rail_bottom [expr {$rf_x + 0.15}] [expr {$rf_y - 48.95}]
 

@@ -52,12 +52,12 @@ C {lab_pin.sym} 20 70 0 0 {name=l29 lab=TAIL}
 C {lab_pin.sym} -20 100 0 0 {name=l30 lab=IBIAS}
 C {lab_pin.sym} 20 130 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 20 100 0 0 {name=l32 lab=VSS}
-T {Sink gate filter RF, CF: about 1 MOhm and 2 pF, a pole near 80 kHz} 500 -250 0 0 0.25 0.25 {}
+T {Sink gate filter RF, CF: about 250 kOhm and 2 pF, a pole near 320 kHz. With 1 MOhm the sink gate was still near 0.1 V when READY released the injector after a long EN low, and the core collapsed once before it started} 500 -250 0 0 0.25 0.25 {}
 T {M4 of arcrest_sum copies PG into IBIAS. Unfiltered, the sink returns that copy to PG as positive feedback and the margin falls to about 45 degrees} 500 -225 0 0 0.25 0.25 {}
 T {RF is rppd because a MOS resistor with its gate on VDD couples supply ripple into the sink gate} 500 -200 0 0 0.25 0.25 {}
 T {CF is two 30 x 21.6 um units, the 1296 um2 of one 36 um square, because the layout generator stops at 30 um} 500 -175 0 0 0.25 0.25 {}
-T {RF keeps l=96u b=19. The layout draws it as 20 straight 96 um bars in series, within 0.5 % of the bent model} 500 -150 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 550 -100 0 0 {name=RF w=0.5e-6 l=96e-6 model=rppd body=VSS spiceprefix=X b=19 m=1}
+T {RF keeps l=96u b=4. The layout draws it as 5 straight 96 um bars in series, within 0.5 % of the bent model} 500 -150 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 550 -100 0 0 {name=RF w=0.5e-6 l=96e-6 model=rppd body=VSS spiceprefix=X b=4 m=1}
 C {lab_pin.sym} 550 -130 0 0 {name=l33 lab=IBIAS}
 C {lab_pin.sym} 550 -70 0 0 {name=l34 lab=SINK_GATE}
 C {sg13g2_pr/cap_cmim.sym} 750 -100 0 0 {name=CF[1:0] model=cap_cmim w=30.0e-6 l=21.6e-6 m=1 spiceprefix=X}
