@@ -1,6 +1,6 @@
 # Amplifier layout
 
-layout/arcrest_amp.tcl draws arcrest_amp in Magic in three transistor rows. The bottom row holds the bias devices (M6, MB and MT side by side in the middle, M6) with MHN, ME and MEN. The middle row holds the input pair as ABBA with a dummy at each end, each input device drawn as two 6 x 12 um units. The top row, in one NWell, holds the load as ABBA with end dummies, the four M5 units, and MH, MHP and MEP. Substrate rails run under the bias row and the pair, and an n+ tie runs under the PMOS row. Drains and sources leave each row downward on Metal2 and gates upward, onto Metal3 tracks joined by Metal4 spines to the right of the rows. CC and CF sit as a 2 x 2 block of cap_cmim above the transistors. RZ is one straight 110 um bar, and RF is 20 straight 96 um bars in one guard ring, joined in series at alternate ends. Every port is labelled on metal, and so are MIRROR, TAIL and FIRST, which the offset bench probes.
+layout/arcrest_amp.tcl draws arcrest_amp in Magic in three transistor rows. The bottom row holds the bias devices (M6, MB and MT side by side in the middle, M6) with MHN, ME and MEN. The middle row holds the input pair as ABBA with a dummy at each end, each input device drawn as two 6 x 12 um units. The top row, in one NWell, holds the load as ABBA with end dummies, the four M5 units, and MH, MHP and MEP. Substrate rails run under the bias row and the pair, and an n+ tie runs under the PMOS row. Drains and sources leave each row downward on Metal2 and gates upward, onto Metal3 tracks joined by Metal4 spines to the right of the rows. CC and CF sit as a 2 x 2 block of cap_cmim above the transistors. RZ is one straight 110 um bar, and RF is five straight 96 um bars in one guard ring, joined in series at alternate ends, with SINK_GATE taken up on Metal3 from the bottom of the last bar. RF had 20 bars (about 1 MOhm) until the collapse described in doc/notes/restart-collapse.md. Every port is labelled on metal, and so are MIRROR, TAIL and FIRST, which the offset bench probes.
 
 CF is now two 30 x 21.6 um units, the 1296 um2 of the former 36 um square, because Magic's cap_cmim generator stops at 30 um. The MIM model is area-only, so the capacitance is unchanged.
 
