@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout rules plots symbols sim check unit clean crossings injector-ends second-order cosim
+.PHONY: all netlists layout rules plots symbols sim check unit clean crossings injector-ends second-order cosim result-plots
 
 all: netlists
 
@@ -45,6 +45,13 @@ rules: layout
 # Draw the block pictures of the datasheet
 plots: layout
 	@for cell in $(LAYOUTS); do python3 doc/plot_layout.py build/layout/$$cell.gds doc/$$cell.png || exit 1; done
+
+# Draw the datasheet's result plots from a sign-off run of signoff/arcrest.toml
+SPEC ?= build/signoff/arcrest/spec
+RUN ?= signoff run in $(SPEC)
+
+result-plots:
+	python3 doc/plot_results.py $(SPEC) --out doc --run "$(RUN)"
 
 # Rewrite the symbols from their port lists
 symbols:

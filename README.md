@@ -91,14 +91,14 @@ Outside CI, each block's shortest bench was run at the crossings of the ranges (
 
 ## Running it
 
-You need the IHP SG13G2 PDK under $PDK_ROOT, xschem, ngspice, Magic, Netgen, KLayout with its Python module, and the machine's `signoff` command. `signoff` is the project's sign-off tool: only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+You need the IHP SG13G2 PDK under $PDK_ROOT, xschem, ngspice (with its d_cosim library for Icarus), Magic, Netgen, KLayout with its Python module, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, and the machine's `signoff` command. `signoff` is the project's sign-off tool: only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 On a fresh machine, two commands do everything:
 
     make sim      # netlists, then the typical power-up: VREF, start-up time and supply current
     make check    # unit tests, netlists, layouts, the kit-rule check, then `signoff run` on every configuration in signoff/, then the pending list
 
-`make check` is the test command that CI runs through .ci/run. On 8 cores it took 15 min 49 s and 6747 s of CPU on a fresh clone of commit f09c514. `make netlists` writes the leaf-cell netlists into build/netlist/, `make layout` draws both blocks into build/layout/, and `signoff sim signoff/arcrest.toml BENCH --corner tt` runs one bench while you work. `make crossings`, `make injector-ends` and `make second-order` are the runs outside CI that doc/notes/ records.
+`make check` is the test command that CI runs through .ci/run. On 8 cores it took 15 min 49 s and 6747 s of CPU on a fresh clone of commit f09c514. `make netlists` writes the leaf-cell netlists into build/netlist/, `make layout` draws both blocks into build/layout/, and `signoff sim signoff/arcrest.toml BENCH --corner tt` runs one bench while you work. `make crossings`, `make injector-ends` and `make second-order` are the runs outside CI that doc/notes/ records. `make result-plots` draws the datasheet's plots from a sign-off run, and `make plots` the layout pictures (both need matplotlib or KLayout's Python module).
 
 | Configuration | Kind | What it judges |
 |---|---|---|
@@ -115,7 +115,11 @@ On a fresh machine, two commands do everything:
 | spice/ | arcrest.spice, the hand-written top level |
 | layout/ | Magic Tcl scripts of the drawn blocks, the EXTBlock step and the kit-rule check |
 | bench/ | ngspice testbenches, one deck a bench, and measure.py |
+| model/ | arcrest_model.sv, the real-number model, its fit from block runs (fit.py) and the fitted parameters of each corner, which fit.py generates |
+| rtl/ | arcrest_ctrl.sv, the test controller |
+| tb/ | the controller's self-checking bench, its reset test, their runner, and the tester wrapper of the d_cosim bench |
+| flow/ | the controller's OpenROAD flow: its configuration, constraints and the one script that runs and judges it |
 | signoff/ | the locked limits copy, the configurations and the pending list |
 | corners/ | configurations of the crossing and injector-end runs outside CI |
-| doc/ | design review table, design notes, and the layout pictures with the script that draws them |
+| doc/ | datasheet, design review table, design notes, and the pictures with the scripts that draw them |
 | tests/ | unit tests of the measurements and the kit-rule check, and the planted faults, each a patch that signoff applies to a copy |
