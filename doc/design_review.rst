@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, and a second reading of the plan added two cases on the test controller. Rows 13 to 16 come from a review of the first circuit, read as netlists and waveforms. Each row gives the failing case that was shown, its severity, the fix taken into the design (or the reason for none), and the project's test or run that covers it. Rows 11 and 12 concern the test controller, which is not built yet, so their rules stand in the pending list until it is.
+The plan was reviewed before design work began, and a second reading of the plan added two cases on the test controller. Rows 13 to 16 come from a review of the first circuit, read as netlists and waveforms. Each row gives the failing case that was shown, its severity, the fix taken into the design (or the reason for none), and the project's test or run that covers it. Rows 11 and 12 concern the test controller.
 
 .. list-table::
    :header-rows: 1
@@ -46,21 +46,21 @@ The plan was reviewed before design work began, and a second reading of the plan
    * - 6
      - The controller's test passes a dead reference (READY stuck high, or a core that collapses once the injector is off).
      - high
-     - Not built yet. The controller must fail when READY is still high at the end of EN low, and the model must offer the faulty-part modes.
-     - ctrl_bench, when the controller and model exist (pending)
-     - open, pending
+     - The controller fails a test when the synchronised READY is still high at the end of the 1024 cycles of EN low, times out at 4095 cycles, and fails when READY falls during the 256 cycles of INJ_OFF. READY comes from the fast detector on VDET. The bench builds the faulty parts around the model, which has no fault switches. The run of the controller on the transistors found a real collapse after the first release at tt and slow, which the re-arming injector had hidden in en_pulse. The amplifier's sink-gate filter was shortened to fix it (doc/notes/restart-collapse.md).
+     - ctrl_bench (READY stuck high, never starts, collapses once INJ_OFF rises) and the planted fault ctrl_hold_ignores_ready, caught by ctrl_bench; ctrl_cosim_pass and ctrl_cosim_count, one full test sequence on the whole reference at tt, slow and fast
+     - met in ``.ci/run`` at commit a13bb15: ctrl_bench 0 failures, the fault caught, pass 1 on the transistors at every corner
    * - 7
      - S_VBE onto a pin at 0 V drops VA to 0.03 V within 20 ns and the loop falls out of regulation.
      - high
      - VPTAT and VBE reach their gates through about 1 MOhm of rppd each, VREF stays direct.
      - mux rows mux_ready, mux_settle and the reading errors at every corner
-     - partly met: the reading errors hold, but a select edge drops READY at tt and slow and VREF needs up to 65.5 us to return, in ``signoff run signoff/arcrest.toml`` at commit 6db9457 (pending, doc/notes/test-mux.md)
+     - partly met: the reading errors hold, but a select edge drops READY at tt and slow and VREF needs up to 65.2 us to return, in ``.ci/run`` at commit a13bb15 (pending, doc/notes/test-mux.md)
    * - 8
      - With a 0.2 MHz loop the PSRR misses 40 dB at 10 kHz and 26 dB at 100 kHz, and the PG tracking residual was asserted, not computed.
      - high
      - Loop unity gain of at least 0.35 MHz at every corner, a computed PG tracking residual for the chosen output stage, filter at most 15 pF (10 pF used).
      - psrr_lf, psrr_100k and loop_pm at every corner
-     - met: PSRR 44.0 dB at low frequency and 43.9 dB at 100 kHz at worst on the extracted core and amplifier, in ``.ci/run`` at commit f09c514. The unity gain there is 0.27 to 0.73 MHz, under the plan's 0.35 MHz at fast, and the AC loop-gain figures depend on the solver's pivoting (doc/notes/ac-solver.md, pending)
+     - met: PSRR 44.0 dB at low frequency and 44.1 dB at 100 kHz at worst on the extracted core and amplifier, in ``.ci/run`` at commit a13bb15. The unity gain there is 0.41 to 0.61 MHz with the loop bench's pivot threshold of 0.5, and the AC loop-gain figures depend on the solver's pivoting (doc/notes/ac-solver.md, pending)
    * - 9
      - The amplifier's input pair sits in triode at slow, -20 C, 1.08 V with a load at 0.2 V overdrive.
      - medium
@@ -72,19 +72,19 @@ The plan was reviewed before design work began, and a second reading of the plan
      - medium
      - At most 45 s of CPU per 1 ms run (selft = 0, a 40 us tail, a breakpoint at the ramp's end, few saved nodes), CI budgeted by run count.
      - the first 1 ms run's CPU time in doc/notes/power-up-cpu-time.md; the CI run's duration
-     - met: with the longer resistor unit, ``.ci/run`` at commit f09c514 ran both Monte Carlo sets in 15 min 49 s on 8 cores and 6747 s of CPU, about 56 minutes on 2 cores (doc/notes/power-up-cpu-time.md)
+     - met: with the longer resistor unit, ``.ci/run`` at commit f09c514 ran both Monte Carlo sets in 15 min 49 s on 8 cores and 6747 s of CPU, about 56 minutes on 2 cores (doc/notes/power-up-cpu-time.md). With the model, the controller's benches and flow and the d_cosim bench added, ``.ci/run`` at commit a13bb15 took 19 min 34 s and 7045 s of CPU
    * - 11
      - In normal use the tester clock is absent. If the controller registers bgr_en, inj_off or the selects, en_req alone never enables the reference, and an inj_off flop that powers up high blocks start-up.
      - high
-     - Not built yet. With test_en low the controller must force bgr_en = en_req, inj_off = 0 and every select low combinationally, whatever clk, rst_n and the flops do, and ctrl_bench must test this with the clock stopped and the flops unknown.
-     - ctrl_bench (pending)
-     - open, pending
+     - With test_en low, bgr_en = en_req, inj_off = 0 and every select low through gates alone (rtl/arcrest_ctrl.sv), whatever clk, rst_n and the flops hold.
+     - ctrl_bench, with the clock stopped and every flop unknown, with clk and rst_n unknown, and with the flops forced high and low, each over every combination of en_req, tsel, start and ready
+     - met in ``.ci/run`` at commit a13bb15
    * - 12
      - The 64-cycle minimum count can fail a healthy fast part: at fast, 1.32 V a 5 uA injector pulls an 8 pF gate line through 0.52 V in 0.83 us, about 52 cycles with the detector and synchroniser delays.
      - high
-     - Not built yet. The transistors confirm the case: after an EN pulse, READY rises 0.59 us after EN at fast (30 cycles of 50 MHz), 0.69 us at tt and 1.00 us at slow, so a 64-cycle minimum fails every part at every corner. The minimum must be dropped from the pass condition (the tester judges the reported count) or set below the shortest EN-to-READY time simulated at fast with the largest injector current.
-     - en_pulse prints ready_min_us at every corner (``signoff run signoff/arcrest.toml`` at commit 6db9457); ctrl_bench (pending)
-     - open, pending
+     - The minimum is dropped from the pass condition, and the tester judges the reported count. The transistors confirm the case: READY rises 0.6 us to 1.0 us after EN (en_pulse), and the controller on the transistors counts 36 to 52 cycles.
+     - ctrl_bench checks the count of a good part at each corner against the model's delay; ctrl_cosim_count between 32 and 4095 at every corner
+     - met in ``.ci/run`` at commit a13bb15
    * - 13
      - The loop bench folded the phase margin into 0 to 360 degrees, so a loop lagging 200 degrees at unity gain read 340 degrees and met loop_pm.
      - high

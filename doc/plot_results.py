@@ -145,15 +145,20 @@ def test_sequence(spec, out, run):
     save(figure, os.path.join(out, "test_sequence.png"))
 
 
+PLOTS = {"power_up": power_up, "tempco": tempco, "psrr": psrr, "loop": loop,
+         "monte_carlo": monte_carlo, "test_sequence": test_sequence}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", help="spec folder of a sign-off run, such as build/signoff/arcrest/spec")
     parser.add_argument("--out", default="doc", help="folder for the pictures")
     parser.add_argument("--run", required=True, help="run named on each plot, such as '.ci/run at abc1234'")
+    parser.add_argument("--only", nargs="+", choices=sorted(PLOTS), help="draw these plots alone")
     arguments = parser.parse_args()
     try:
-        for plot in (power_up, tempco, psrr, loop, monte_carlo, test_sequence):
-            plot(arguments.spec, arguments.out, arguments.run)
+        for name in arguments.only or PLOTS:
+            PLOTS[name](arguments.spec, arguments.out, arguments.run)
     except PlotError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -29,6 +29,19 @@ The psrr and loop benches now check their own AC solution. Each takes the DC slo
 | slow | 43.9 dB | 44.0 dB | 76.6 dB | 0.727 MHz | 73.1 deg | 44.0 dB | 43.9 dB |
 | fast | 55.6 dB | 55.4 dB | 72.1 dB | 0.268 MHz | 81.0 deg | 55.2 dB | 52.9 dB |
 
+## Loop bench after the shorter sink-gate filter
+
+With the amplifier's RF cut to 250 kOhm (doc/notes/restart-collapse.md), `.ci/run` at commit a13bb15 stopped the loop bench at slow on its own check: 44.94 dB of AC rejection at 1 Hz against a DC slope of 43.92 dB. The loop gain at DC read 67.0 dB in that run, about 9 dB below the other solutions, and the unity gain 0.19 MHz. The psrr bench, with the same circuit and no probe, agreed with the slope at every corner (43.97 dB at slow). Scratch copies of the loop decks of that run gave:
+
+| Setting | slow: rejection at 1 Hz | slow: DC gain | slow: unity gain, margin | tt: rejection, unity gain, margin | fast: rejection, unity gain, margin |
+|---|---|---|---|---|---|
+| sparse, pivrel 0.01, 0.1 | 44.94 dB | 67.0 dB | 0.188 MHz, 80.6 deg | | |
+| sparse, pivrel 0.1, pivtol 1e-20 | 44.94 dB | 67.0 dB | | | |
+| sparse, pivrel 0.5 | 44.00 dB | 76.0 dB | 0.614 MHz, 75.4 deg | 64.99 dB, 0.566 MHz, 70.0 deg | 55.72 dB, 0.414 MHz, 67.3 deg |
+| KLU | 43.97 dB | 76.6 dB | 0.664 MHz, 73.6 deg | 65.23 dB, 0.478 MHz, 73.5 deg | 55.69 dB, 0.410 MHz, 67.5 deg |
+
+The DC slopes were 43.92 dB, 64.90 dB and 55.71 dB. A threshold of 1 ran for over ten minutes and was stopped. The loop bench now uses a threshold of 0.5, which agrees with the slope within 0.1 dB at every corner. The psrr and amp_gain benches keep 0.1.
+
 ## What stays open
 
 The check covers the supply path at 1 Hz. It does not prove the loop-gain solutions of the Tian probe. Over the solver settings above the phase margin at fast ranged from 67.6 to 81.0 degrees and the unity gain from 0.27 MHz to 0.47 MHz (the KLU run with its 40 dB gain aside). Every margin is above the 50 degrees of loop_pm, but the loop gain's figures carry that uncertainty, which signoff/pending lists.
