@@ -32,7 +32,7 @@ The PTAT core (arcrest_core) and the error amplifier (arcrest_amp) are drawn by 
 | arcrest_core | 9 x 8 npn13G2 array, Q1's eight units around the centre, in a ring of 38 dummies. One rppd unit (1.2 x 18.9 um) in a 73 x 7 array, every string cut into parts mirrored about R3, with dummy units all round | 26578 um2 |
 | arcrest_amp | input pair and load each ABBA with end dummies, Miller and filter capacitors in one block, RZ and RF as straight rppd bars | 16238 um2 |
 
-doc/arcrest_core.png and doc/arcrest_amp.png show them (`make plots`, doc/plot_layout.py). Both pass the kit's DRC and LVS in their own configurations, and the project's own LU.b and wide-metal check (`make rules`).
+The areas are the area_um2 figures of `.ci/run` at commit a13bb15. doc/arcrest_core.png and doc/arcrest_amp.png show them (`make plots`, doc/plot_layout.py). Both pass the kit's DRC and LVS in their own configurations, and the project's own LU.b and wide-metal check (`make rules`).
 
 ## Results
 

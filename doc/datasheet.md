@@ -1,6 +1,6 @@
 # Arcrest datasheet
 
-Arcrest is a 0.6 V current-mode bandgap reference for IHP SG13G2. It runs from a 1.08 V to 1.32 V core rail over -20 C to 110 C, draws about 17.5 uA, and flags READY once its core is in the working state. An error amplifier holds the collectors of an npn13G2 pair of 8 and 64 units at the same voltage, so each PMOS leg carries a PTAT current through R1 plus a VBE current through R2, and a third leg copies the sum into R3:
+Arcrest is a 0.6 V current-mode bandgap reference for IHP SG13G2. It runs from a 1.08 V to 1.32 V core rail over -20 C to 110 C, draws 17.45 uA at tt (run A of the results), and flags READY once its core is in the working state. An error amplifier holds the collectors of an npn13G2 pair of 8 and 64 units at the same voltage, so each PMOS leg carries a PTAT current through R1 plus a VBE current through R2, and a third leg copies the sum into R3:
 
     VREF = (R3/R1) NF VT ln 8 + (R3/R2) VBE1
 
@@ -14,6 +14,8 @@ A start-up injector pulls the PMOS gate line down until a level detector sees th
 | arcrest_start | level detector with hysteresis, supply qualifier, injector, HOLD and skew sink |
 | arcrest_mux | transmission gates from VPTAT and VBE (through about 1 MOhm each) and VREF to TEST |
 | arcrest_ctrl | test controller, 34 flip-flops, separate digital block |
+
+The areas are the area_um2 figures of signoff/arcrest_core.toml and signoff/arcrest_amp.toml in run A.
 
 ## Pins
 
@@ -94,7 +96,7 @@ With EN high during the ramp, the injector starts the core once the supply quali
 
 ![Power-up at slow and fast](power_up.png)
 
-After EN falls, READY goes low within about a microsecond and the injector re-arms. After EN rises again, READY rises once, 0.72 / 1.01 / 0.65 us later at tt / slow / fast (en_pulse in run A), and VREF settles with the filter's time constant of about 1.4 us to 2.0 us.
+After EN falls, READY goes low within about a microsecond and the injector re-arms. After EN rises again, READY rises once, 0.72 / 1.01 / 0.65 us later at tt / slow / fast (en_pulse in run A), and VREF settles with the filter's time constant of 1.68 / 2.02 / 1.36 us (tau_us of the model bench in run A).
 
 ## Temperature, supply and loop
 
@@ -149,109 +151,23 @@ A test runs as follows:
 4. inj_off rises for 256 cycles. If READY falls, the test ends with pass low.
 5. inj_off falls, pass rises and done is set.
 
-No minimum count fails a part, because the shortest EN-to-READY time at fast is about 30 cycles and a fixed minimum would fail healthy parts. The count includes the two cycles of the synchroniser, and the tester judges it against the window it accepts. The ready input is asynchronous, and rst_n must be released on the tester clock.
+No minimum count fails a part, because the shortest EN-to-READY time at fast is about 32 cycles (0.648 us in en_pulse, run A) and a fixed minimum would fail healthy parts. The count includes the two cycles of the synchroniser, and the tester judges it against the window it accepts. The ready input is asynchronous, and rst_n must be released on the tester clock.
 
-CONTROLLER_## Results
-
-Every figure comes from a simulation at transistor level, except model_vref (the model against the transistors) and the controller rows (logic). The extracted column simulates the drawn core and amplifier from their extracted netlists and the other blocks from their schematics. The schematic column simulates every block from its schematic. Figures are given as tt / slow / fast, and the run column names the command and commit:
-
-- A: `.ci/run` on a fresh clone of commit a13bb15. Every row of signoff/arcrest.toml held except loop_pm, where the loop bench's own check rejected the AC solution at slow, and the two mux rows of the pending list. signoff/arcrest_schematic.toml, arcrest_core.toml and arcrest_amp.toml ended SIGNOFF PASS.
-- B: the loop decks that run A wrote, run again with the sparse solver's pivot threshold at 0.5, which the loop bench now uses (doc/notes/ac-solver.md).
-- C: `signoff sim signoff/arcrest.toml power_up injector detector tempco linereg en_pulse mux loop psrr ctrl_cosim --schematic --samples 0` and `signoff sim signoff/arcrest.toml offset --schematic` on a clone of commit 74c9d3f, whose circuits and decks are those of a13bb15.
-
-| Row | Limit | Extracted | Schematic | Run |
-|---|---|---|---|---|
-| vref_typ | 0.5985 V to 0.6015 V at tt | 0.60015 V | 0.59998 V | A, C |
-| vref_corners | 0.5714 V to 0.6284 V | 0.60015 / 0.60376 / 0.59752 V | 0.59998 / 0.60360 / 0.59729 V | A, C |
-| mc_start, 40 samples, slow, 1 ms ramp | every sample starts | 40 of 40 | 40 of 40 | A |
-| mc_vref, 40 samples, slow, 1 ms ramp | 0.5714 V to 0.6284 V | 0.59316 V to 0.62063 V | 0.59197 V to 0.61631 V | A |
-| tempco, box method | at most 60 ppm/C | 14.03 / 9.64 / 14.47 ppm/C | 14.56 / 10.19 / 15.06 ppm/C | A, C |
-| settle, 10 us ramp | at most 20 us | 3.92 / 9.19 / 1.78 us | 3.74 / 9.25 / 2.02 us | A, C |
-| settle, 1 ms ramp | at most 20 us | 0 / 0 / 0 us | 0 / 0 / 0 us | A, C |
-| inj_current | at most 0.5 uA | 3.1e-5 / 6.9e-7 / 2.1e-3 uA | 3.1e-5 / 6.9e-7 / 2.1e-3 uA | A, C |
-| inj_vref | at most 0.1 % | 0 / 0 / 0.014 % | 0 / 0 / 0.014 % | A, C |
-| det_rise | at most 0.5714 V | 0.470 / 0.525 / 0.375 V | 0.470 / 0.525 / 0.375 V | A, C |
-| det_hyst | at least 10 mV | 36.9 / 41.6 / 28.6 mV | 36.9 / 41.6 / 28.6 mV | A, C |
-| psrr_lf, DC to 10 kHz | at least 40 dB | 64.2 / 44.0 / 55.6 dB | 63.9 / 44.3 / 54.5 dB | A, C |
-| psrr_100k | at least 26 dB | 50.2 / 44.1 / 57.9 dB | 48.7 / 43.4 / 50.2 dB | A, C |
-| psrr_1m (stretch) | at least 20 dB | 37.7 / 37.5 / 36.7 dB | 41.7 / 41.1 / 41.1 dB | A, C |
-| loop_pm | at least 50 deg | 70.0 / 75.4 / 67.3 deg | 74.0 / 78.5 / 70.0 deg | B, C |
-| amp_offset, sigma of 40 samples at tt | at most 1.5 mV | 0.609 mV | 0.673 mV | A, C |
-| idd | at most 25 uA at tt | 17.45 uA | 17.45 uA | A, C |
-| line_reg (stretch) | at most 2 mV | 0.143 / 0.904 / 0.551 mV | 0.103 / 0.870 / 0.596 mV | A, C |
-| model_vref | at most 2 mV | 0.167 / 0.109 / 0.322 mV | | A |
-| ctrl_bench | 0 failures | 0 | | A |
-| ctrl_reset | 0 unknown outputs | 0 | | A |
-| ctrl_setup, slow and fast, 5 % derate | at least 0 ns | 1.716 ns | | A |
-| ctrl_hold, slow and fast, 5 % derate | at least 0 ns | 0.113 ns | | A |
-| ctrl_route | 0 violations | 0 | | A |
-| ctrl_derate | at least 5 % | 5 % | | A |
-| en_restart (project) | at most 20 us | 8.0 / 10.4 / 6.2 us | 7.9 / 10.0 / 6.2 us | A, C |
-| en_ready_clear (project) | 0 | 0 / 0 / 0 | 0 / 0 / 0 | A, C |
-| inj_leak (project) | at most 0.01 uA | 3.1e-5 / 6.9e-7 / 2.1e-3 uA | 3.1e-5 / 6.9e-7 / 2.1e-3 uA | A, C |
-| mux_ready (project) | 0 | 1 / 1 / 0, unmet | 1 / 1 / 0, unmet | A, C |
-| mux_settle (project) | at most 20 us | 58.8 / 65.2 / 53.1 us, unmet | 58.8 / 65.3 / 53.1 us, unmet | A, C |
-| mux_read_ptat (project) | at most 1.5 % | 0.99 / 1.22 / 1.11 % | 0.99 / 1.22 / 1.12 % | A, C |
-| mux_read_vbe (project) | at most 1.5 % | 1.10 / 1.28 / 1.20 % | 1.10 / 1.28 / 1.20 % | A, C |
-| mux_read_vref (project) | at most 0.5 % | 0.010 / 0.014 / 0.009 % | 0.010 / 0.014 / 0.009 % | A, C |
-| ctrl_cosim_pass (project) | 1 | 1 / 1 / 1 | 1 / 1 / 1 | A, C |
-| ctrl_cosim_count (project) | 32 to 4095 cycles | 39 / 52 / 36 | 38 / 51 / 35 | A, C |
-
-The two mux rows are unmet. A select edge couples about 14 pC from the 20 pF TEST pin into nodes that carry 3.7 uA, and passive isolation cannot meet both rows (doc/notes/test-mux.md). A buffered test path needs its own review first. Until then, a select must not be changed while VREF is in use, and VREF needs about 65 us to return to within 1 % after a select edge. Outside CI, each block's shortest bench was also run at the crossings of the ranges (`make crossings`, doc/notes/crossings.md, on the amplifier before its filter resistor was shortened). There the mux reads VPTAT and VBE with 2.09 % and 1.57 % of error at fast MOS, 1.32 V, 110 C with worst-case passives.
+In run A the controller passed every case of its bench around the model (tb/ctrl_bench.sv: good parts at the three corners, READY stuck high, a reference that never starts, one that collapses once INJ_OFF rises, reset and test_en falling in the middle of a test, and product mode with the clock stopped and every flip-flop unknown). Its reset test found no unknown output. Through the stock OpenROAD flow (flow/run.sh) it closes at 50 MHz with 1.716 ns of setup slack and 0.113 ns of hold slack over the slow and fast corners with a 5 % derate, with no routing, DRC, antenna or electrical violation, in 264 cells on a core of 104.6 x 102.1 um in run A (doc/notes/controller-flow.md). On the transistors, run through d_cosim with the whole reference (bench/ctrl_cosim.spice), it passed at tt, slow and fast with counts of 39, 52 and 36 cycles.
 
 ![Test sequence on the transistors](test_sequence.png)
 
 ## Real-number model
 
-model/arcrest_model.sv gives VREF against temperature, supply, enable and start-up time, with READY, for benches of the digital side. Its parameters are fitted at each corner from block runs of the core, the amplifier, the legs and the start cell (model/fit.py), and the files model/corner_tt.svh, model/corner_slow.svh and model/corner_fast.svh hold them. doc/notes/model.md gives the equations, the parameters and the fit. The model's EN-to-READY delay is within about 20 % of the transistors', and its VREF rises with a single time constant without the start-up overshoot.
+model/arcrest_model.sv gives VREF against temperature, supply, enable and start-up time, with READY, for benches of the digital side. Its parameters are fitted at each corner from block runs of the core, the amplifier, the legs and the start cell (model/fit.py), and the files model/corner_tt.svh, model/corner_slow.svh and model/corner_fast.svh hold them. doc/notes/model.md gives the equations, the parameters and the fit. The model's EN-to-READY delay is 19 % and 22 % longer than the transistors' at tt and slow and 6 % shorter at fast (model bench in run A), and its VREF rises with a single time constant without the start-up overshoot.
 
-MODEL_## Results
+| Corner | Largest difference from the transistors | Grid |
+|---|---|---|
+| tt | 0.167 mV | -20 C, 27 C and 110 C at 1.08 V, 1.2 V and 1.32 V |
+| slow | 0.109 mV | the same |
+| fast | 0.322 mV | the same |
 
-Every figure comes from a simulation at transistor level, except model_vref (the model against the transistors) and the controller rows (logic). The extracted column simulates the drawn core and amplifier from their extracted netlists and the other blocks from their schematics. The schematic column simulates every block from its schematic. Figures are given as tt / slow / fast, and the run column names the command and commit:
-
-- A: `.ci/run` on a fresh clone of commit a13bb15. Every row of signoff/arcrest.toml held except loop_pm, where the loop bench's own check rejected the AC solution at slow, and the two mux rows of the pending list. signoff/arcrest_schematic.toml, arcrest_core.toml and arcrest_amp.toml ended SIGNOFF PASS.
-- B: the loop decks that run A wrote, run again with the sparse solver's pivot threshold at 0.5, which the loop bench now uses (doc/notes/ac-solver.md).
-- C: `signoff sim signoff/arcrest.toml power_up injector detector tempco linereg en_pulse mux loop psrr ctrl_cosim --schematic --samples 0` and `signoff sim signoff/arcrest.toml offset --schematic` on a clone of commit 74c9d3f, whose circuits and decks are those of a13bb15.
-
-| Row | Limit | Extracted | Schematic | Run |
-|---|---|---|---|---|
-| vref_typ | 0.5985 V to 0.6015 V at tt | 0.60015 V | 0.59998 V | A, C |
-| vref_corners | 0.5714 V to 0.6284 V | 0.60015 / 0.60376 / 0.59752 V | 0.59998 / 0.60360 / 0.59729 V | A, C |
-| mc_start, 40 samples, slow, 1 ms ramp | every sample starts | 40 of 40 | 40 of 40 | A |
-| mc_vref, 40 samples, slow, 1 ms ramp | 0.5714 V to 0.6284 V | 0.59316 V to 0.62063 V | 0.59197 V to 0.61631 V | A |
-| tempco, box method | at most 60 ppm/C | 14.03 / 9.64 / 14.47 ppm/C | 14.56 / 10.19 / 15.06 ppm/C | A, C |
-| settle, 10 us ramp | at most 20 us | 3.92 / 9.19 / 1.78 us | 3.74 / 9.25 / 2.02 us | A, C |
-| settle, 1 ms ramp | at most 20 us | 0 / 0 / 0 us | 0 / 0 / 0 us | A, C |
-| inj_current | at most 0.5 uA | 3.1e-5 / 6.9e-7 / 2.1e-3 uA | 3.1e-5 / 6.9e-7 / 2.1e-3 uA | A, C |
-| inj_vref | at most 0.1 % | 0 / 0 / 0.014 % | 0 / 0 / 0.014 % | A, C |
-| det_rise | at most 0.5714 V | 0.470 / 0.525 / 0.375 V | 0.470 / 0.525 / 0.375 V | A, C |
-| det_hyst | at least 10 mV | 36.9 / 41.6 / 28.6 mV | 36.9 / 41.6 / 28.6 mV | A, C |
-| psrr_lf, DC to 10 kHz | at least 40 dB | 64.2 / 44.0 / 55.6 dB | 63.9 / 44.3 / 54.5 dB | A, C |
-| psrr_100k | at least 26 dB | 50.2 / 44.1 / 57.9 dB | 48.7 / 43.4 / 50.2 dB | A, C |
-| psrr_1m (stretch) | at least 20 dB | 37.7 / 37.5 / 36.7 dB | 41.7 / 41.1 / 41.1 dB | A, C |
-| loop_pm | at least 50 deg | 70.0 / 75.4 / 67.3 deg | 74.0 / 78.5 / 70.0 deg | B, C |
-| amp_offset, sigma of 40 samples at tt | at most 1.5 mV | 0.609 mV | 0.673 mV | A, C |
-| idd | at most 25 uA at tt | 17.45 uA | 17.45 uA | A, C |
-| line_reg (stretch) | at most 2 mV | 0.143 / 0.904 / 0.551 mV | 0.103 / 0.870 / 0.596 mV | A, C |
-| model_vref | at most 2 mV | 0.167 / 0.109 / 0.322 mV | | A |
-| ctrl_bench | 0 failures | 0 | | A |
-| ctrl_reset | 0 unknown outputs | 0 | | A |
-| ctrl_setup, slow and fast, 5 % derate | at least 0 ns | 1.716 ns | | A |
-| ctrl_hold, slow and fast, 5 % derate | at least 0 ns | 0.113 ns | | A |
-| ctrl_route | 0 violations | 0 | | A |
-| ctrl_derate | at least 5 % | 5 % | | A |
-| en_restart (project) | at most 20 us | 8.0 / 10.4 / 6.2 us | 7.9 / 10.0 / 6.2 us | A, C |
-| en_ready_clear (project) | 0 | 0 / 0 / 0 | 0 / 0 / 0 | A, C |
-| inj_leak (project) | at most 0.01 uA | 3.1e-5 / 6.9e-7 / 2.1e-3 uA | 3.1e-5 / 6.9e-7 / 2.1e-3 uA | A, C |
-| mux_ready (project) | 0 | 1 / 1 / 0, unmet | 1 / 1 / 0, unmet | A, C |
-| mux_settle (project) | at most 20 us | 58.8 / 65.2 / 53.1 us, unmet | 58.8 / 65.3 / 53.1 us, unmet | A, C |
-| mux_read_ptat (project) | at most 1.5 % | 0.99 / 1.22 / 1.11 % | 0.99 / 1.22 / 1.12 % | A, C |
-| mux_read_vbe (project) | at most 1.5 % | 1.10 / 1.28 / 1.20 % | 1.10 / 1.28 / 1.20 % | A, C |
-| mux_read_vref (project) | at most 0.5 % | 0.010 / 0.014 / 0.009 % | 0.010 / 0.014 / 0.009 % | A, C |
-| ctrl_cosim_pass (project) | 1 | 1 / 1 / 1 | 1 / 1 / 1 | A, C |
-| ctrl_cosim_count (project) | 32 to 4095 cycles | 39 / 52 / 36 | 38 / 51 / 35 | A, C |
-
-The two mux rows are unmet. A select edge couples about 14 pC from the 20 pF TEST pin into nodes that carry 3.7 uA, and passive isolation cannot meet both rows (doc/notes/test-mux.md). A buffered test path needs its own review first. Until then, a select must not be changed while VREF is in use, and VREF needs about 65 us to return to within 1 % after a select edge. Outside CI, each block's shortest bench was also run at the crossings of the ranges (`make crossings`, doc/notes/crossings.md, on the amplifier before its filter resistor was shortened). There the mux reads VPTAT and VBE with 2.09 % and 1.57 % of error at fast MOS, 1.32 V, 110 C with worst-case passives.
+The figures are from run A, where model/fit.py fitted each corner from its block runs and compared the model in Icarus with the whole reference at transistor level.
 
 ## Layout
 

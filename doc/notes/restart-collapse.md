@@ -31,6 +31,6 @@ RF is now 250 kOhm (b = 4), so the sink gate follows IBIAS with a time constant 
 | en_restart (us) | 7.9 | 10.0 | 6.2 |
 | ready_min (us) | 0.70 | 0.96 | 0.63 |
 
-Every pulse of en_pulse now gives exactly one READY rise at every corner. The layout draws RF as five straight bars, with SINK_GATE taken up on Metal3 from the bottom of the last bar. The amplifier's configuration passes drc, lvs and its gain row with it (`signoff run signoff/arcrest_amp.toml`).
+Every pulse of en_pulse now gives exactly one READY rise at every corner. The layout draws RF as five straight bars, with SINK_GATE taken up on Metal3 from the bottom of the last bar. The amplifier's configuration passes drc, lvs and its gain row with it (`signoff run signoff/arcrest_amp.toml` on the working tree of commit ecca70b, and again in `.ci/run` at commit 27ca079).
 
 A third variant, RF at about 300 kOhm (b = 5, six bars), was tried in the loop bench alone. At tt the bench stopped on its own AC check (73.1 dB of AC rejection at 1 Hz against 67.9 dB from the DC slope, doc/notes/ac-solver.md), so it was not taken further.
