@@ -378,6 +378,17 @@ echo "row sumref $&cref"
     return "".join(lines)
 
 
+def amp_point(point):
+    """Temperature, supply, VA and bias current of one working point of the amplifier deck."""
+    return f"""option temp={point['temp']:g}
+alter vsupply dc = {point['vdd']:.6f}
+alter vinn dc = {point['va']:.9f}
+alter ibias dc = {point['im4']:.6e}
+alter ibiasheld dc = {point['im4']:.6e}
+alter voutac dc = {(point['vdd'] + point['pg']) / 2:.6f}
+"""
+
+
 def amp_deck(points, nominal):
     """Amplifier with INN at VA: the input difference is swept to where OUT gives the legs' PG."""
     lines = [deck_head("Arcrest error amplifier offset at the legs' PG"), """
@@ -400,13 +411,7 @@ xampheld vdd 0 inn inn outac ibiasheld vdd vdd arcrest_amp
 .control
 """]
     for point in points:
-        lines.append(f"""option temp={point['temp']:g}
-alter vsupply dc = {point['vdd']:.6f}
-alter vinn dc = {point['va']:.9f}
-alter ibias dc = {point['im4']:.6e}
-alter ibiasheld dc = {point['im4']:.6e}
-alter voutac dc = {(point['vdd'] + point['pg']) / 2:.6f}
-setplot const
+        lines.append(amp_point(point) + f"""setplot const
 destroy all
 let vos = -1
 let vibop = -1
@@ -419,13 +424,7 @@ meas dc vos when v(out)={point['pg']:.9f} cross=last
 meas dc vibop find v(ibias) when v(out)={point['pg']:.9f} cross=last
 echo "row amp {point['temp']:g} {point['vdd']:g} $&vos $&vibop"
 """)
-    lines.append(f"""option temp={nominal['temp']:g}
-alter vsupply dc = {nominal['vdd']:.6f}
-alter vinn dc = {nominal['va']:.9f}
-alter vdiff dc = 0
-alter ibias dc = {nominal['im4']:.6e}
-alter ibiasheld dc = {nominal['im4']:.6e}
-alter voutac dc = {(nominal['vdd'] + nominal['pg']) / 2:.6f}
+    lines.append(amp_point(nominal) + f"""alter vdiff dc = 0
 setplot const
 destroy all
 op

@@ -273,6 +273,19 @@ module ctrl_bench;
     finished = done === 1'b1 && busy === 1'b0;
   endtask
 
+  // Pulse start and wait until the test is halfway through its hold check
+  task automatic start_to_hold_check();
+    int wait_cycles;
+    @(negedge clk) start = 1'b1;
+    @(negedge clk) start = 1'b0;
+    wait_cycles = 0;
+    while (inj_off !== 1'b1 && wait_cycles < TestLimit) begin
+      @(negedge clk);
+      wait_cycles++;
+    end
+    repeat (HoldCycles / 2) @(negedge clk);
+  endtask
+
   // Product mode outputs of one controller
   task automatic check_product(input string name, input logic en_seen, input logic inj_seen,
                                input logic [2:0] selects_seen, input logic busy_seen);
@@ -456,14 +469,7 @@ module ctrl_bench;
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
     repeat (OffCycles) @(negedge clk);
-    @(negedge clk) start = 1'b1;
-    @(negedge clk) start = 1'b0;
-    wait_cycles = 0;
-    while (inj_off !== 1'b1 && wait_cycles < TestLimit) begin
-      @(negedge clk);
-      wait_cycles++;
-    end
-    repeat (HoldCycles / 2) @(negedge clk);
+    start_to_hold_check();
     check(busy === 1'b1 && inj_off === 1'b1, "reset: test in its hold check");
     rst_n = 1'b0;
     #1;
@@ -500,14 +506,7 @@ module ctrl_bench;
     repeat (OffCycles) @(negedge clk);
     check(busy === 1'b0 && done === 1'b0 && bgr_en === 1'b1,
           "test_en back high: controller idle, no stale result");
-    @(negedge clk) start = 1'b1;
-    @(negedge clk) start = 1'b0;
-    wait_cycles = 0;
-    while (inj_off !== 1'b1 && wait_cycles < TestLimit) begin
-      @(negedge clk);
-      wait_cycles++;
-    end
-    repeat (HoldCycles / 2) @(negedge clk);
+    start_to_hold_check();
     check(inj_off === 1'b1, "test_en: test reached its hold check");
     test_en = 1'b0;
     #1;
