@@ -23,7 +23,9 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@grep -qi '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; exit 1; }
 
 # Draw each block from its Magic script, then add the EXTBlock that Magic leaves out of rppd
-LAYOUTS := arcrest_core arcrest_amp
+LAYOUTS := arcrest_core arcrest_amp arcrest_sum arcrest_start
+# Blocks with no rppd, where layout/extblock.py has nothing to add and would stop
+PLAIN_LAYOUTS := arcrest_sum
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS := $(LAYOUTS:%=build/layout/%.gds)
 
@@ -36,7 +38,7 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py
 	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl \
 	  > $*.log 2>&1 < /dev/null || { cat $*.log; exit 1; }
 	@[ -s $@ ] || { cat build/layout/$*.log; echo "no GDS in $@"; exit 1; }
-	@python3 layout/extblock.py $@ || { rm -f $@; exit 1; }
+	@$(if $(filter $*,$(PLAIN_LAYOUTS)),true,python3 layout/extblock.py $@) || { rm -f $@; exit 1; }
 
 # Measure LU.b and the wide-metal spacing on every drawn block
 rules: layout

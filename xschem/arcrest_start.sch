@@ -295,71 +295,15 @@ C {lab_pin.sym} -120 -90 0 1 {name=l908 lab=skew_0}
 C {lab_pin.sym} -160 -60 0 0 {name=l909 lab=INJ}
 C {lab_pin.sym} -120 -30 0 1 {name=l910 lab=VSS}
 C {lab_pin.sym} -120 -60 0 1 {name=l911 lab=VSS}
-T {Kickback loads: CW_TAP 10 x 10 um (about 150 fF) and CVDET 6 x 6 um (about 55 fF) absorb the gate charge} 460 -230 0 0 0.22 0.22 {}
+T {Kickback loads: CTAP 10 x 10 um (about 150 fF) and CVDET 6 x 6 um (about 55 fF) absorb the gate charge} 460 -230 0 0 0.22 0.22 {}
 T {that MTAP and MDET throw onto the resistor taps at a comparator edge. With 13 fF on TAP the transient} 460 -208 0 0 0.22 0.22 {}
 T {solver stopped at that edge at slow. CVDET with R3D is a time constant near 50 ns.} 460 -186 0 0 0.22 0.22 {}
-C {sg13g2_pr/cap_cmim.sym} 500 -60 0 0 {name=CW_TAP model=cap_cmim w=10.0e-6 l=10.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 -60 0 0 {name=CTAP model=cap_cmim w=10.0e-6 l=10.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 -90 0 1 {name=l209 lab=TAP}
 C {lab_pin.sym} 500 -30 0 1 {name=l210 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 760 -60 0 0 {name=CVDET model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 760 -90 0 1 {name=l211 lab=VDET}
 C {lab_pin.sym} 760 -30 0 1 {name=l212 lab=VSS}
-T {Estimated wire loads until the block is drawn: 2 x 2 um (about 6 fF) for local nets,} 1560 -230 0 0 0.22 0.22 {}
-T {larger for CMP1, the READY gate node and the lines that leave the block} 1560 -208 0 0 0.22 0.22 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 -60 0 0 {name=CW_CMP1 model=cap_cmim w=3.0e-6 l=3.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 -90 0 1 {name=l213 lab=CMP1}
-C {lab_pin.sym} 1600 -30 0 1 {name=l214 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1860 -60 0 0 {name=CW_RDY_B model=cap_cmim w=3.0e-6 l=3.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1860 -90 0 1 {name=l215 lab=RDY_B}
-C {lab_pin.sym} 1860 -30 0 1 {name=l216 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2120 -60 0 0 {name=CW_INJ model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2120 -90 0 1 {name=l217 lab=INJ}
-C {lab_pin.sym} 2120 -30 0 1 {name=l218 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2380 -60 0 0 {name=CW_HOLD model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2380 -90 0 1 {name=l219 lab=HOLD}
-C {lab_pin.sym} 2380 -30 0 1 {name=l220 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1600 110 0 0 {name=CW_READY model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 80 0 1 {name=l221 lab=READY}
-C {lab_pin.sym} 1600 140 0 1 {name=l222 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1860 110 0 0 {name=CW_TAIL model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1860 80 0 1 {name=l223 lab=TAIL}
-C {lab_pin.sym} 1860 140 0 1 {name=l224 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2120 110 0 0 {name=CW_MIRROR model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2120 80 0 1 {name=l225 lab=MIRROR}
-C {lab_pin.sym} 2120 140 0 1 {name=l226 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2380 110 0 0 {name=CW_CMP_OUT model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2380 80 0 1 {name=l227 lab=CMP_OUT}
-C {lab_pin.sym} 2380 140 0 1 {name=l228 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1600 280 0 0 {name=CW_CMP_B model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 250 0 1 {name=l229 lab=CMP_B}
-C {lab_pin.sym} 1600 310 0 1 {name=l230 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1860 280 0 0 {name=CW_CMP_OK model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1860 250 0 1 {name=l231 lab=CMP_OK}
-C {lab_pin.sym} 1860 310 0 1 {name=l232 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2120 280 0 0 {name=CW_BIAS_SENSE model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2120 250 0 1 {name=l233 lab=BIAS_SENSE}
-C {lab_pin.sym} 2120 310 0 1 {name=l234 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2380 280 0 0 {name=CW_BIAS_B model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2380 250 0 1 {name=l235 lab=BIAS_B}
-C {lab_pin.sym} 2380 310 0 1 {name=l236 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1600 450 0 0 {name=CW_BIAS_OK model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 420 0 1 {name=l237 lab=BIAS_OK}
-C {lab_pin.sym} 1600 480 0 1 {name=l238 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1860 450 0 0 {name=CW_NREF model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1860 420 0 1 {name=l239 lab=NREF}
-C {lab_pin.sym} 1860 480 0 1 {name=l240 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2120 450 0 0 {name=CW_RDY model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2120 420 0 1 {name=l241 lab=RDY}
-C {lab_pin.sym} 2120 480 0 1 {name=l242 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2380 450 0 0 {name=CW_RDY_N model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2380 420 0 1 {name=l243 lab=RDY_N}
-C {lab_pin.sym} 2380 480 0 1 {name=l244 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1600 620 0 0 {name=CW_EN_B model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 590 0 1 {name=l245 lab=EN_B}
-C {lab_pin.sym} 1600 650 0 1 {name=l246 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1860 620 0 0 {name=CW_INJ_B model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1860 590 0 1 {name=l247 lab=INJ_B}
-C {lab_pin.sym} 1860 650 0 1 {name=l248 lab=VSS}
 C {iopin.sym} -900 -1300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -900 -1280 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -900 -1260 0 0 {name=p3 lab=EN}
@@ -459,24 +403,3 @@ C {lab_pin.sym} 3100 800 0 0 {name=l406 lab=RDY}
 C {lab_pin.sym} 3140 830 0 1 {name=l407 lab=rdy_s4}
 C {lab_pin.sym} 3140 800 0 1 {name=l408 lab=VSS}
 T {MRSUPB, MPSUPEN: once READY is high the supply check is out of the gate, so the bias step at release cannot bounce READY} 2860 640 0 0 0.22 0.22 {}
-C {sg13g2_pr/cap_cmim.sym} -600 1150 0 0 {name=CW_SUPTAP model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -600 1120 0 1 {name=l365 lab=SUPTAP}
-C {lab_pin.sym} -600 1180 0 1 {name=l366 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} -340 1150 0 0 {name=CW_DIV_TOP model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -340 1120 0 1 {name=l367 lab=DIV_TOP}
-C {lab_pin.sym} -340 1180 0 1 {name=l368 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} -80 1150 0 0 {name=CW_STAIL model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -80 1120 0 1 {name=l369 lab=STAIL}
-C {lab_pin.sym} -80 1180 0 1 {name=l370 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 180 1150 0 0 {name=CW_SMIR model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 180 1120 0 1 {name=l371 lab=SMIR}
-C {lab_pin.sym} 180 1180 0 1 {name=l372 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 440 1150 0 0 {name=CW_SUP1 model=cap_cmim w=3.0e-6 l=3.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 440 1120 0 1 {name=l373 lab=SUP1}
-C {lab_pin.sym} 440 1180 0 1 {name=l374 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 700 1150 0 0 {name=CW_SUP_OUT model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 700 1120 0 1 {name=l375 lab=SUP_OUT}
-C {lab_pin.sym} 700 1180 0 1 {name=l376 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1220 1150 0 0 {name=CW_SUP_OK model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1220 1120 0 1 {name=l379 lab=SUP_OK}
-C {lab_pin.sym} 1220 1180 0 1 {name=l380 lab=VSS}

@@ -39,14 +39,11 @@ C {lab_pin.sym} -180 -30 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} -220 0 0 0 {name=l22 lab=EN}
 C {lab_pin.sym} -180 30 0 0 {name=l23 lab=PG}
 C {lab_pin.sym} -180 0 0 0 {name=l24 lab=VDD}
-T {VREF filter: four 41 um MIM squares, 10 pF with R3 for tau near 1.7 us} 50 -100 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 100 0 0 0 {name=CF[3:0] model=cap_cmim w=41.0e-6 l=41.0e-6 m=1 spiceprefix=X}
+T {VREF filter: 10 pF with R3 for tau near 1.7 us} 50 -100 0 0 0.25 0.25 {}
+T {Eight 30 x 28.02 um units, the 6724 um2 of four 41 um squares: the layout generator stops at 30 um, and the MIM model is area-only} 50 -70 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 100 0 0 0 {name=CF[7:0] model=cap_cmim w=30.0e-6 l=28.02e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 -30 0 0 {name=l25 lab=VREF}
 C {lab_pin.sym} 100 30 0 0 {name=l26 lab=VSS}
-T {Estimated wire load of the gate line until the block is drawn} 300 -100 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CW_PG model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 400 -30 0 0 {name=l27 lab=PG}
-C {lab_pin.sym} 400 30 0 0 {name=l28 lab=VSS}
 C {iopin.sym} -500 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -500 -280 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -500 -260 0 0 {name=p3 lab=PG}

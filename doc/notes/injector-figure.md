@@ -16,3 +16,9 @@ The skew stack sinks only 0.11 uA to 0.18 uA while on, so inj_current (at most 0
 | tt, skew stack on EN (planted fault) | 2.65e-5 | 0.184 | 0.184 |
 
 Runs: `signoff sim signoff/arcrest.toml injector --corner tt,slow,fast` on a clone of commit 9dab89f, and the same at tt on a copy with the fault patch applied. With the stack left on, VREF also moves to 0.645 V, because the skew current unbalances the collector nodes.
+
+## Pin currents of the drawn cell
+
+Since arcrest_start is simulated from its extracted netlist, its devices are renumbered and the device probes no longer reach MINJ or MSKEW2. The bench now builds the reference from its five leaf cells, as the loop bench does, and reaches the start cell's PG and VB pins through 0 V sources. i_pg_ua is the current into PG and i_skew_ua the current into VB, and the deck stops with an error when either measure or the VREF averages fail.
+
+VB feeds only the skew stack, so i_skew_ua is the stack's current as before. PG also feeds the gates of the six PMOS on the gate line in the start cell, whose gate leakage, some tens of pA flowing out of the pin, offsets the pull-down's off current. i_pg_ua is therefore the magnitude of the net pin current: 17 pA at tt where MINJ alone drew 27 pA, and 1.67 nA at fast where MINJ alone drew 1.78 nA. Both readings lie far below the 10 nA of inj_leak, and a pull-down that stays on draws microamperes. The figures with the cell drawn are in the start cell layout note.
