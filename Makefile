@@ -23,7 +23,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@grep -qi '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; exit 1; }
 
 # Draw each block from its Magic script, then add the EXTBlock that Magic leaves out of rppd
-LAYOUTS := arcrest_core arcrest_amp arcrest_sum arcrest_start
+LAYOUTS := arcrest_core arcrest_amp arcrest_sum arcrest_start arcrest_mux
 # Blocks with no rppd, where layout/extblock.py has nothing to add and would stop
 PLAIN_LAYOUTS := arcrest_sum
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -59,8 +59,8 @@ result-plots:
 symbols:
 	python3 xschem/make_symbols.py
 
-# Typical power-up: VREF, start-up time and supply current
-sim: netlists
+# Typical power-up: VREF, start-up time and supply current, on the drawn blocks
+sim: netlists layout
 	signoff sim signoff/arcrest.toml power_up --corner tt --samples 0 --at ramp_us=10
 
 # Each block's shortest bench at the crossings of the ranges, outside CI
@@ -68,7 +68,7 @@ CROSSINGS := ff_hot_low,ss_cold_high,ss_bcs,ff_wcs
 CROSSING_BENCHES := power_up injector detector loop psrr mux
 JOBS ?= 4
 
-crossings: netlists
+crossings: netlists layout
 	@status=0; for bench in $(CROSSING_BENCHES); do \
 	  echo "== crossings: $$bench"; \
 	  signoff sim corners/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
@@ -77,12 +77,12 @@ crossings: netlists
 	done; exit $$status
 
 # Start-up Monte Carlo at both ends of the injector current, outside CI
-injector-ends: netlists
+injector-ends: netlists layout
 	signoff sim corners/injector_ends.toml power_up --corner inj_low,inj_high --samples 40 \
 	  --at ramp_us=1000 -j $(JOBS) --out build/signoff/injector_ends
 
 # Power-up and enable pulses at tt with second-order integration, outside CI
-second-order: netlists
+second-order: netlists layout
 	signoff sim signoff/arcrest.toml power_up en_pulse --corner tt --samples 0 \
 	  -D maxord=2 -j $(JOBS) --out build/signoff/second_order
 

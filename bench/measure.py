@@ -15,6 +15,12 @@ VREF_LOW = 0.54
 VREF_HIGH = 0.66
 VDET_AGREEMENT = 1e-3
 
+# Steps of the loop step bench: the offset step's edges, the PG current step's edges and
+# the end, and the band that counts a ring
+STEP_EDGES = (40e-6, 52e-6, 64e-6, 76e-6, 88e-6)
+STEP_SETTLED = 2e-6
+RING_BAND = 0.02
+
 # Temperature sweep of the tempco bench
 TEMPCO_FROM = -20.0
 TEMPCO_TO = 110.0
@@ -139,6 +145,31 @@ def edges(times, values, threshold):
     return falling, rising
 
 
+def step_response(times, values, start, stop, settled=STEP_SETTLED, band=RING_BAND):
+    """Overshoot and rings of a step that starts at start and has settled by stop.
+
+    The levels before and after are averages over the last `settled` seconds before
+    start and before stop. The overshoot is the largest excursion beyond the final
+    level, in the step's own direction, as a share of the step. A ring is each
+    crossing of the final level by more than band of the step, so a response that
+    approaches from one side has none.
+    """
+    before = average(times, values, start - settled, start)
+    after = average(times, values, stop - settled, stop)
+    change = after - before
+    if change == 0:
+        raise MeasureError(f"the response does not move between {start:g} and {stop:g} s")
+    error = [(value - after) / change for t, value in zip(times, values) if start <= t <= stop]
+    overshoot = max(0.0, max(error))
+    rings, side = 0, -1
+    for value in error:
+        if side < 0 and value > band:
+            rings, side = rings + 1, 1
+        elif side > 0 and value < -band:
+            rings, side = rings + 1, -1
+    return overshoot, rings, change
+
+
 # Bench figures
 
 def power_up(folder):
@@ -237,6 +268,38 @@ def loop(folder):
     return {"ugf_mhz": crossing / 1e6, "pm_deg": margin}
 
 
+def loop_step(folder):
+    table = read_table(os.path.join(folder, "loop_step.dat"),
+                       ["time", "v(vref)", "v(ready)", "v(vdd)", "vb_va", "i(vreturn)"])
+    times = table["time"]
+    first, end = STEP_EDGES[0], STEP_EDGES[-1]
+    if times[-1] < end * (1 - 1e-6):
+        raise MeasureError(f"the run stops at {times[-1]:g} s, before {end:g} s")
+
+    # The reference must be running through every step
+    supply = table["v(vdd)"][-1]
+    if min(v for t, v in zip(times, table["v(ready)"]) if t >= first - STEP_SETTLED) < supply / 2:
+        raise MeasureError("READY falls during the steps, so the reference is not running")
+    vref = average(times, table["v(vref)"], first - STEP_SETTLED, first)
+    if not VREF_LOW <= vref <= VREF_HIGH:
+        raise MeasureError(f"VREF is {vref:g} V before the steps, so the reference is not running")
+
+    # VB - VA after the offset steps, and the current taken back after the PG steps
+    figures = {}
+    for signal, name, unit, scale, edges in (
+            ("vb_va", "offset", "mV", 1e3, STEP_EDGES[0:3]),
+            ("i(vreturn)", "pg", "nA", 1e9, STEP_EDGES[2:5])):
+        worst, most = 0.0, 0
+        for start, stop in zip(edges, edges[1:]):
+            overshoot, rings, change = step_response(times, table[signal], start, stop)
+            print(f"{name} step at {start * 1e6:g} us: {change * scale:+.4f} {unit}, "
+                  f"overshoot {overshoot * 100:.2f} %, {rings} rings")
+            worst, most = max(worst, overshoot), max(most, rings)
+        figures[f"{name}_overshoot_pct"] = worst * 100
+        figures[f"{name}_rings"] = most
+    return figures
+
+
 def working_state(vref, vdet, ready, supply):
     """Reject an operating point that is not the running reference.
 
@@ -295,7 +358,8 @@ def psrr(folder):
             "psrr_1m_db": interpolate(frequency, rejection, 1e6)}
 
 
-BENCHES = {"power_up": power_up, "en_pulse": en_pulse, "tempco": tempco, "psrr": psrr, "loop": loop}
+BENCHES = {"power_up": power_up, "en_pulse": en_pulse, "tempco": tempco, "psrr": psrr, "loop": loop,
+           "loop_step": loop_step}
 
 
 def main(arguments):

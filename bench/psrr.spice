@@ -25,7 +25,9 @@ cready ready 0 50f
 * stepping fails at the slow and fast corners. ngspice's transient operating point
 * applies the supply as a step and lets the part settle for 100 us, more than 30 VREF
 * time constants. A 10 us supply ramp there stops on a too small time step at the slow
-* corner. The AC sweep repeats the same power-up for its own operating point.
+* corner, and so did the step with 100 ns pseudo-transient steps once every block was
+* drawn (the extracted bipolars' self-heating received NaN), so the steps are 50 ns.
+* The AC sweep repeats the same power-up for its own operating point.
 * The sparse solver with a pivot threshold of 0.1 replaces KLU, because both KLU and the
 * sparse solver's default threshold returned wrong AC solutions (doc/notes/ac-solver.md).
 .option sparse pivrel=0.1
@@ -33,7 +35,7 @@ cready ready 0 50f
 * Write the rejection for bench/measure.py, never leaving an older table behind
 .control
 shell rm -f psrr.dat
-optran 0 0 0 100n 100u 0
+optran 0 0 0 50n 100u 0
 op
 let op_vref = v(vref)
 let op_vdet = v(xdut.vdet)

@@ -169,6 +169,119 @@ def expected_margin(dc_gain, poles):
     return low, 180 - sum(math.degrees(math.atan(low / pole)) for pole in poles)
 
 
+def second_order(times, start, initial, final, zeta, omega):
+    """Step response of two poles with damping zeta and natural frequency omega."""
+    damped = omega * math.sqrt(1 - zeta * zeta)
+    values = []
+    for t in times:
+        if t < start:
+            values.append(initial)
+            continue
+        x = t - start
+        envelope = math.exp(-zeta * omega * x)
+        share = 1 - envelope * (math.cos(damped * x) + zeta * omega / damped * math.sin(damped * x))
+        values.append(initial + (final - initial) * share)
+    return values
+
+
+class StepResponse(unittest.TestCase):
+    times = [k * 5e-9 for k in range(int(12e-6 / 5e-9) + 1)]
+
+    def test_damped_rising(self):
+        # Half damping overshoots by exp(-pi 0.5 / sqrt(0.75)) = 16.30 %, then undershoots
+        # by 2.66 % and overshoots by 0.43 %, so two excursions pass the 2 % band
+        values = second_order(self.times, 4e-6, 1.0, 3.0, 0.5, 2 * math.pi * 1e6)
+        overshoot, rings, change = measure.step_response(self.times, values, 4e-6, 12e-6)
+        self.assertAlmostEqual(overshoot, math.exp(-math.pi * 0.5 / math.sqrt(0.75)), delta=2e-3)
+        self.assertEqual(rings, 2)
+        self.assertAlmostEqual(change, 2.0, delta=1e-4)
+
+    def test_damped_falling(self):
+        values = second_order(self.times, 4e-6, 3.0, 1.0, 0.5, 2 * math.pi * 1e6)
+        overshoot, rings, change = measure.step_response(self.times, values, 4e-6, 12e-6)
+        self.assertAlmostEqual(overshoot, 0.1630, delta=2e-3)
+        self.assertEqual(rings, 2)
+        self.assertAlmostEqual(change, -2.0, delta=1e-4)
+
+    def test_fifty_degree_damping(self):
+        # The damping ratio of a two-pole loop with 50 degrees of margin
+        values = second_order(self.times, 4e-6, 0.0, 1.0, 0.478, 2 * math.pi * 1e6)
+        overshoot, _, _ = measure.step_response(self.times, values, 4e-6, 12e-6)
+        self.assertAlmostEqual(overshoot * 100, 18.0, delta=0.3)
+
+    def test_no_overshoot(self):
+        values = exponential(self.times, 4e-6, 1.0, 0.5e-6)
+        overshoot, rings, _ = measure.step_response(self.times, values, 4e-6, 12e-6)
+        self.assertLess(overshoot, 1e-4)
+        self.assertEqual(rings, 0)
+
+    def test_flat(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.step_response(self.times, [0.5] * len(self.times), 4e-6, 12e-6)
+
+
+class LoopStep(unittest.TestCase):
+    columns = ["time", "v(vref)", "v(ready)", "v(vdd)", "vb_va", "i(vreturn)"]
+
+    def rows(self, zetas, ready_drop=None):
+        """Offset steps at 40 and 52 us and PG steps at 64 and 76 us, each with its damping."""
+        edges = measure.STEP_EDGES
+        times = [k * 10e-9 for k in range(int(edges[-1] / 10e-9) + 1)]
+        omega = 2 * math.pi * 1e6
+        offset = [0.1e-3] * len(times)
+        taken = [0.0] * len(times)
+        for index, (zeta, signal, size) in enumerate(zip(zetas, (offset, offset, taken, taken),
+                                                         (-0.5e-3, 0.5e-3, -20e-9, 20e-9))):
+            start = edges[index]
+            response = second_order(times, start, 0.0, size, zeta, omega)
+            for k, t in enumerate(times):
+                if t >= start:
+                    signal[k] += response[k]
+        rows = []
+        for t, vd, current in zip(times, offset, taken):
+            ready = 0.0 if ready_drop and ready_drop[0] <= t <= ready_drop[1] else 1.2
+            rows.append((t, 0.6, ready, 1.2, vd, current))
+        return rows
+
+    def run_bench(self, rows):
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "loop_step.dat", self.columns, rows)
+            return measure.loop_step(folder)
+
+    def test_worst_edge_last(self):
+        figures = self.run_bench(self.rows((0.7, 0.5, 0.8, 0.6)))
+        self.assertAlmostEqual(figures["offset_overshoot_pct"], 16.30, delta=0.2)
+        self.assertEqual(figures["offset_rings"], 2)
+        self.assertAlmostEqual(figures["pg_overshoot_pct"],
+                               100 * math.exp(-math.pi * 0.6 / math.sqrt(1 - 0.36)), delta=0.2)
+
+    def test_worst_edge_first(self):
+        figures = self.run_bench(self.rows((0.5, 0.7, 0.6, 0.8)))
+        self.assertAlmostEqual(figures["offset_overshoot_pct"], 16.30, delta=0.2)
+        self.assertAlmostEqual(figures["pg_overshoot_pct"], 9.48, delta=0.2)
+
+    def test_ready_low(self):
+        with self.assertRaises(measure.MeasureError):
+            self.run_bench(self.rows((0.7, 0.7, 0.7, 0.7), ready_drop=(60e-6, 61e-6)))
+
+    def test_short_run(self):
+        rows = [row for row in self.rows((0.7, 0.7, 0.7, 0.7)) if row[0] < 70e-6]
+        with self.assertRaises(measure.MeasureError):
+            self.run_bench(rows)
+
+    def test_missing_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(measure.MeasureError):
+                measure.loop_step(folder)
+
+    def test_missing_column(self):
+        rows = [row[:5] for row in self.rows((0.7, 0.7, 0.7, 0.7))]
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "loop_step.dat", self.columns[:5], rows)
+            with self.assertRaises(measure.MeasureError):
+                measure.loop_step(folder)
+
+
 class PhaseMargin(unittest.TestCase):
     frequencies = [0.1 * 10 ** (k / 20) for k in range(181)]
     stable = (1e4, [10.0, 70.71e3])

@@ -328,7 +328,7 @@ T {MN_MIR and MN_OUT 20 x 2 um run in weak inversion, so MN_OUT still sinks at 5
 T {R_BIAS_PTAT (5 bars, 420 kOhm) sets about 1.6 uA in MP_BIAS, and the three MP_TAIL units carry three times that, only while PRECHARGE_PTAT is high} 1000 -1105 0 0 0.25 0.25 {}
 T {MP_BOFF is 4 um long, so the tail turns off over about 100 ns: a sharp edge kicked charge through MP_IN into VPTAT, the emitter node of Q2, and stopped the transient solver at slow} 1000 -1080 0 0 0.25 0.25 {}
 T {MN_SW_A and MN_SW_B in series reach TEST. While the buffer is off MN_GUARD holds their middle node at VPTAT, so with TEST reading VPTAT the switch next to TEST has no drain voltage and leaks nothing into the reading} 1000 -1055 0 0 0.25 0.25 {}
-T {MN_FOOT and MN_OFF leave the off buffer no path from VDD to VSS} 1000 -1030 0 0 0.25 0.25 {}
+T {MN_OFF holds OUT_PTAT at VSS while the buffer is off. A foot switch under the mirror was tried and removed: its sharp turn-off let the mirror float up under MP_IN and stopped the solver at slow} 1000 -1030 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -960 0 0 {name=MP_BIAS_PTAT l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -990 0 0 {name=l245 lab=VDD}
 C {lab_pin.sym} 980 -960 0 0 {name=l246 lab=bias_ptat}
@@ -370,192 +370,163 @@ C {lab_pin.sym} 1470 -850 0 0 {name=l274 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -740 0 0 {name=MN_MIR_PTAT l=2u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -770 0 0 {name=l275 lab=mirror_ptat}
 C {lab_pin.sym} 1280 -740 0 0 {name=l276 lab=mirror_ptat}
-C {lab_pin.sym} 1320 -710 0 0 {name=l277 lab=foot_ptat}
+C {lab_pin.sym} 1320 -710 0 0 {name=l277 lab=VSS}
 C {lab_pin.sym} 1320 -740 0 0 {name=l278 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1450 -740 0 0 {name=MN_OUT_PTAT l=2u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1470 -770 0 0 {name=l279 lab=out_ptat}
 C {lab_pin.sym} 1430 -740 0 0 {name=l280 lab=mirror_ptat}
-C {lab_pin.sym} 1470 -710 0 0 {name=l281 lab=foot_ptat}
+C {lab_pin.sym} 1470 -710 0 0 {name=l281 lab=VSS}
 C {lab_pin.sym} 1470 -740 0 0 {name=l282 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1375 -640 0 0 {name=MN_FOOT_PTAT l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1395 -670 0 0 {name=l283 lab=foot_ptat}
-C {lab_pin.sym} 1355 -640 0 0 {name=l284 lab=precharge_ptat}
-C {lab_pin.sym} 1395 -610 0 0 {name=l285 lab=VSS}
-C {lab_pin.sym} 1395 -640 0 0 {name=l286 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -740 0 0 {name=MN_OFF_PTAT l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 -770 0 0 {name=l287 lab=out_ptat}
-C {lab_pin.sym} 1580 -740 0 0 {name=l288 lab=precharge_ptat_b}
-C {lab_pin.sym} 1620 -710 0 0 {name=l289 lab=VSS}
-C {lab_pin.sym} 1620 -740 0 0 {name=l290 lab=VSS}
+C {lab_pin.sym} 1620 -770 0 0 {name=l283 lab=out_ptat}
+C {lab_pin.sym} 1580 -740 0 0 {name=l284 lab=precharge_ptat_b}
+C {lab_pin.sym} 1620 -710 0 0 {name=l285 lab=VSS}
+C {lab_pin.sym} 1620 -740 0 0 {name=l286 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1750 -850 0 0 {name=MN_SW_PTAT_A l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1770 -880 0 0 {name=l291 lab=TEST}
-C {lab_pin.sym} 1730 -850 0 0 {name=l292 lab=precharge_ptat}
-C {lab_pin.sym} 1770 -820 0 0 {name=l293 lab=guard_ptat}
-C {lab_pin.sym} 1770 -850 0 0 {name=l294 lab=VSS}
+C {lab_pin.sym} 1770 -880 0 0 {name=l287 lab=TEST}
+C {lab_pin.sym} 1730 -850 0 0 {name=l288 lab=precharge_ptat}
+C {lab_pin.sym} 1770 -820 0 0 {name=l289 lab=guard_ptat}
+C {lab_pin.sym} 1770 -850 0 0 {name=l290 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1750 -740 0 0 {name=MN_SW_PTAT_B l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1770 -770 0 0 {name=l295 lab=guard_ptat}
-C {lab_pin.sym} 1730 -740 0 0 {name=l296 lab=precharge_ptat}
-C {lab_pin.sym} 1770 -710 0 0 {name=l297 lab=out_ptat}
-C {lab_pin.sym} 1770 -740 0 0 {name=l298 lab=VSS}
+C {lab_pin.sym} 1770 -770 0 0 {name=l291 lab=guard_ptat}
+C {lab_pin.sym} 1730 -740 0 0 {name=l292 lab=precharge_ptat}
+C {lab_pin.sym} 1770 -710 0 0 {name=l293 lab=out_ptat}
+C {lab_pin.sym} 1770 -740 0 0 {name=l294 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -740 0 0 {name=MN_GUARD_PTAT l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 -770 0 0 {name=l299 lab=guard_ptat}
-C {lab_pin.sym} 1880 -740 0 0 {name=l300 lab=precharge_ptat_b}
-C {lab_pin.sym} 1920 -710 0 0 {name=l301 lab=VPTAT}
-C {lab_pin.sym} 1920 -740 0 0 {name=l302 lab=VSS}
+C {lab_pin.sym} 1920 -770 0 0 {name=l295 lab=guard_ptat}
+C {lab_pin.sym} 1880 -740 0 0 {name=l296 lab=precharge_ptat_b}
+C {lab_pin.sym} 1920 -710 0 0 {name=l297 lab=VPTAT}
+C {lab_pin.sym} 1920 -740 0 0 {name=l298 lab=VSS}
 T {VBE and VREF precharge buffers: NMOS pair (4 x 1 um) with a PMOS mirror, feedback from TEST itself, so MP_SW sits inside the loop} 1000 -480 0 0 0.3 0.3 {}
 T {R_BIAS (6 bars, 500 kOhm) sets about 1.3 uA in MN_BIAS, and the three MN_TAIL units carry three times that, only while PRECHARGE is high. The buffer draws 5 to 9 uA over the corners while it runs} 1000 -450 0 0 0.25 0.25 {}
 T {MP_SW has its gate at VDD while off, so with TEST at VPTAT it is deeply off. 1 um wide keeps its junction leakage into TEST near 60 pA at fast, 110 C} 1000 -425 0 0 0.25 0.25 {}
 T {MP_HEAD_A and MP_HEAD_B cut the off buffer from VDD, and MN_OFF holds OUT at VSS. The gate of MN_FB on TEST sees under 0.7 V while off} 1000 -400 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -350 0 0 {name=MP_BEN_VBE l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -380 0 0 {name=l303 lab=VDD}
-C {lab_pin.sym} 980 -350 0 0 {name=l304 lab=precharge_vbe_b}
-C {lab_pin.sym} 1020 -320 0 0 {name=l305 lab=bias_vbe_top}
-C {lab_pin.sym} 1020 -350 0 0 {name=l306 lab=VDD}
+C {lab_pin.sym} 1020 -380 0 0 {name=l299 lab=VDD}
+C {lab_pin.sym} 980 -350 0 0 {name=l300 lab=precharge_vbe_b}
+C {lab_pin.sym} 1020 -320 0 0 {name=l301 lab=bias_vbe_top}
+C {lab_pin.sym} 1020 -350 0 0 {name=l302 lab=VDD}
 C {sg13g2_pr/rppd.sym} 1000 -240 0 0 {name=R_BIAS_VBE[5:0] w=0.5e-6 l=160e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 -270 0 0 {name=l307 lab=bias_vbe_top,bias_vbe_string[4:0]}
-C {lab_pin.sym} 1000 -210 0 0 {name=l308 lab=bias_vbe_string[4:0],bias_vbe}
+C {lab_pin.sym} 1000 -270 0 0 {name=l303 lab=bias_vbe_top,bias_vbe_string[4:0]}
+C {lab_pin.sym} 1000 -210 0 0 {name=l304 lab=bias_vbe_string[4:0],bias_vbe}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -130 0 0 {name=MN_BIAS_VBE l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 -160 0 0 {name=l309 lab=bias_vbe}
-C {lab_pin.sym} 980 -130 0 0 {name=l310 lab=bias_vbe}
-C {lab_pin.sym} 1020 -100 0 0 {name=l311 lab=VSS}
-C {lab_pin.sym} 1020 -130 0 0 {name=l312 lab=VSS}
+C {lab_pin.sym} 1020 -160 0 0 {name=l305 lab=bias_vbe}
+C {lab_pin.sym} 980 -130 0 0 {name=l306 lab=bias_vbe}
+C {lab_pin.sym} 1020 -100 0 0 {name=l307 lab=VSS}
+C {lab_pin.sym} 1020 -130 0 0 {name=l308 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1150 -130 0 0 {name=MN_BOFF_VBE l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1170 -160 0 0 {name=l313 lab=bias_vbe}
-C {lab_pin.sym} 1130 -130 0 0 {name=l314 lab=precharge_vbe_b}
-C {lab_pin.sym} 1170 -100 0 0 {name=l315 lab=VSS}
-C {lab_pin.sym} 1170 -130 0 0 {name=l316 lab=VSS}
+C {lab_pin.sym} 1170 -160 0 0 {name=l309 lab=bias_vbe}
+C {lab_pin.sym} 1130 -130 0 0 {name=l310 lab=precharge_vbe_b}
+C {lab_pin.sym} 1170 -100 0 0 {name=l311 lab=VSS}
+C {lab_pin.sym} 1170 -130 0 0 {name=l312 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -50 0 0 {name=MN_TAIL_VBE[2:0] l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 -80 0 0 {name=l317 lab=tail_vbe}
-C {lab_pin.sym} 1280 -50 0 0 {name=l318 lab=bias_vbe}
-C {lab_pin.sym} 1320 -20 0 0 {name=l319 lab=VSS}
-C {lab_pin.sym} 1320 -50 0 0 {name=l320 lab=VSS}
+C {lab_pin.sym} 1320 -80 0 0 {name=l313 lab=tail_vbe}
+C {lab_pin.sym} 1280 -50 0 0 {name=l314 lab=bias_vbe}
+C {lab_pin.sym} 1320 -20 0 0 {name=l315 lab=VSS}
+C {lab_pin.sym} 1320 -50 0 0 {name=l316 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -150 0 0 {name=MN_IN_VBE l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 -180 0 0 {name=l321 lab=mirror_vbe}
-C {lab_pin.sym} 1280 -150 0 0 {name=l322 lab=VBE}
-C {lab_pin.sym} 1320 -120 0 0 {name=l323 lab=tail_vbe}
-C {lab_pin.sym} 1320 -150 0 0 {name=l324 lab=VSS}
+C {lab_pin.sym} 1320 -180 0 0 {name=l317 lab=mirror_vbe}
+C {lab_pin.sym} 1280 -150 0 0 {name=l318 lab=VBE}
+C {lab_pin.sym} 1320 -120 0 0 {name=l319 lab=tail_vbe}
+C {lab_pin.sym} 1320 -150 0 0 {name=l320 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1450 -150 0 0 {name=MN_FB_VBE l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1470 -180 0 0 {name=l325 lab=out_vbe}
-C {lab_pin.sym} 1430 -150 0 0 {name=l326 lab=TEST}
-C {lab_pin.sym} 1470 -120 0 0 {name=l327 lab=tail_vbe}
-C {lab_pin.sym} 1470 -150 0 0 {name=l328 lab=VSS}
+C {lab_pin.sym} 1470 -180 0 0 {name=l321 lab=out_vbe}
+C {lab_pin.sym} 1430 -150 0 0 {name=l322 lab=TEST}
+C {lab_pin.sym} 1470 -120 0 0 {name=l323 lab=tail_vbe}
+C {lab_pin.sym} 1470 -150 0 0 {name=l324 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -260 0 0 {name=MP_MIR_VBE l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -290 0 0 {name=l329 lab=head_vbe}
-C {lab_pin.sym} 1280 -260 0 0 {name=l330 lab=mirror_vbe}
-C {lab_pin.sym} 1320 -230 0 0 {name=l331 lab=mirror_vbe}
-C {lab_pin.sym} 1320 -260 0 0 {name=l332 lab=VDD}
+C {lab_pin.sym} 1320 -290 0 0 {name=l325 lab=head_vbe}
+C {lab_pin.sym} 1280 -260 0 0 {name=l326 lab=mirror_vbe}
+C {lab_pin.sym} 1320 -230 0 0 {name=l327 lab=mirror_vbe}
+C {lab_pin.sym} 1320 -260 0 0 {name=l328 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1450 -260 0 0 {name=MP_OUT_VBE l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1470 -290 0 0 {name=l333 lab=head_vbe}
-C {lab_pin.sym} 1430 -260 0 0 {name=l334 lab=mirror_vbe}
-C {lab_pin.sym} 1470 -230 0 0 {name=l335 lab=out_vbe}
-C {lab_pin.sym} 1470 -260 0 0 {name=l336 lab=VDD}
+C {lab_pin.sym} 1470 -290 0 0 {name=l329 lab=head_vbe}
+C {lab_pin.sym} 1430 -260 0 0 {name=l330 lab=mirror_vbe}
+C {lab_pin.sym} 1470 -230 0 0 {name=l331 lab=out_vbe}
+C {lab_pin.sym} 1470 -260 0 0 {name=l332 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1375 -360 0 0 {name=MP_HEAD_VBE_A l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1395 -390 0 0 {name=l337 lab=head_vbe_stack}
-C {lab_pin.sym} 1355 -360 0 0 {name=l338 lab=precharge_vbe_b}
-C {lab_pin.sym} 1395 -330 0 0 {name=l339 lab=head_vbe}
-C {lab_pin.sym} 1395 -360 0 0 {name=l340 lab=VDD}
+C {lab_pin.sym} 1395 -390 0 0 {name=l333 lab=head_vbe_stack}
+C {lab_pin.sym} 1355 -360 0 0 {name=l334 lab=precharge_vbe_b}
+C {lab_pin.sym} 1395 -330 0 0 {name=l335 lab=head_vbe}
+C {lab_pin.sym} 1395 -360 0 0 {name=l336 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1375 -440 0 0 {name=MP_HEAD_VBE_B l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1395 -470 0 0 {name=l341 lab=VDD}
-C {lab_pin.sym} 1355 -440 0 0 {name=l342 lab=precharge_vbe_b}
-C {lab_pin.sym} 1395 -410 0 0 {name=l343 lab=head_vbe_stack}
-C {lab_pin.sym} 1395 -440 0 0 {name=l344 lab=VDD}
+C {lab_pin.sym} 1395 -470 0 0 {name=l337 lab=VDD}
+C {lab_pin.sym} 1355 -440 0 0 {name=l338 lab=precharge_vbe_b}
+C {lab_pin.sym} 1395 -410 0 0 {name=l339 lab=head_vbe_stack}
+C {lab_pin.sym} 1395 -440 0 0 {name=l340 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -260 0 0 {name=MP_SW_VBE l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -290 0 0 {name=l345 lab=out_vbe}
-C {lab_pin.sym} 1580 -260 0 0 {name=l346 lab=precharge_vbe_b}
-C {lab_pin.sym} 1620 -230 0 0 {name=l347 lab=TEST}
-C {lab_pin.sym} 1620 -260 0 0 {name=l348 lab=VDD}
+C {lab_pin.sym} 1620 -290 0 0 {name=l341 lab=out_vbe}
+C {lab_pin.sym} 1580 -260 0 0 {name=l342 lab=precharge_vbe_b}
+C {lab_pin.sym} 1620 -230 0 0 {name=l343 lab=TEST}
+C {lab_pin.sym} 1620 -260 0 0 {name=l344 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -150 0 0 {name=MN_OFF_VBE l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 -180 0 0 {name=l349 lab=out_vbe}
-C {lab_pin.sym} 1580 -150 0 0 {name=l350 lab=precharge_vbe_b}
-C {lab_pin.sym} 1620 -120 0 0 {name=l351 lab=VSS}
-C {lab_pin.sym} 1620 -150 0 0 {name=l352 lab=VSS}
+C {lab_pin.sym} 1620 -180 0 0 {name=l345 lab=out_vbe}
+C {lab_pin.sym} 1580 -150 0 0 {name=l346 lab=precharge_vbe_b}
+C {lab_pin.sym} 1620 -120 0 0 {name=l347 lab=VSS}
+C {lab_pin.sym} 1620 -150 0 0 {name=l348 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 100 0 0 {name=MP_BEN_VREF l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 70 0 0 {name=l353 lab=VDD}
-C {lab_pin.sym} 980 100 0 0 {name=l354 lab=precharge_vref_b}
-C {lab_pin.sym} 1020 130 0 0 {name=l355 lab=bias_vref_top}
-C {lab_pin.sym} 1020 100 0 0 {name=l356 lab=VDD}
+C {lab_pin.sym} 1020 70 0 0 {name=l349 lab=VDD}
+C {lab_pin.sym} 980 100 0 0 {name=l350 lab=precharge_vref_b}
+C {lab_pin.sym} 1020 130 0 0 {name=l351 lab=bias_vref_top}
+C {lab_pin.sym} 1020 100 0 0 {name=l352 lab=VDD}
 C {sg13g2_pr/rppd.sym} 1000 210 0 0 {name=R_BIAS_VREF[5:0] w=0.5e-6 l=160e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 180 0 0 {name=l357 lab=bias_vref_top,bias_vref_string[4:0]}
-C {lab_pin.sym} 1000 240 0 0 {name=l358 lab=bias_vref_string[4:0],bias_vref}
+C {lab_pin.sym} 1000 180 0 0 {name=l353 lab=bias_vref_top,bias_vref_string[4:0]}
+C {lab_pin.sym} 1000 240 0 0 {name=l354 lab=bias_vref_string[4:0],bias_vref}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 320 0 0 {name=MN_BIAS_VREF l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 290 0 0 {name=l359 lab=bias_vref}
-C {lab_pin.sym} 980 320 0 0 {name=l360 lab=bias_vref}
-C {lab_pin.sym} 1020 350 0 0 {name=l361 lab=VSS}
-C {lab_pin.sym} 1020 320 0 0 {name=l362 lab=VSS}
+C {lab_pin.sym} 1020 290 0 0 {name=l355 lab=bias_vref}
+C {lab_pin.sym} 980 320 0 0 {name=l356 lab=bias_vref}
+C {lab_pin.sym} 1020 350 0 0 {name=l357 lab=VSS}
+C {lab_pin.sym} 1020 320 0 0 {name=l358 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1150 320 0 0 {name=MN_BOFF_VREF l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1170 290 0 0 {name=l363 lab=bias_vref}
-C {lab_pin.sym} 1130 320 0 0 {name=l364 lab=precharge_vref_b}
-C {lab_pin.sym} 1170 350 0 0 {name=l365 lab=VSS}
-C {lab_pin.sym} 1170 320 0 0 {name=l366 lab=VSS}
+C {lab_pin.sym} 1170 290 0 0 {name=l359 lab=bias_vref}
+C {lab_pin.sym} 1130 320 0 0 {name=l360 lab=precharge_vref_b}
+C {lab_pin.sym} 1170 350 0 0 {name=l361 lab=VSS}
+C {lab_pin.sym} 1170 320 0 0 {name=l362 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 400 0 0 {name=MN_TAIL_VREF[2:0] l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 370 0 0 {name=l367 lab=tail_vref}
-C {lab_pin.sym} 1280 400 0 0 {name=l368 lab=bias_vref}
-C {lab_pin.sym} 1320 430 0 0 {name=l369 lab=VSS}
-C {lab_pin.sym} 1320 400 0 0 {name=l370 lab=VSS}
+C {lab_pin.sym} 1320 370 0 0 {name=l363 lab=tail_vref}
+C {lab_pin.sym} 1280 400 0 0 {name=l364 lab=bias_vref}
+C {lab_pin.sym} 1320 430 0 0 {name=l365 lab=VSS}
+C {lab_pin.sym} 1320 400 0 0 {name=l366 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 300 0 0 {name=MN_IN_VREF l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 270 0 0 {name=l371 lab=mirror_vref}
-C {lab_pin.sym} 1280 300 0 0 {name=l372 lab=VREF}
-C {lab_pin.sym} 1320 330 0 0 {name=l373 lab=tail_vref}
-C {lab_pin.sym} 1320 300 0 0 {name=l374 lab=VSS}
+C {lab_pin.sym} 1320 270 0 0 {name=l367 lab=mirror_vref}
+C {lab_pin.sym} 1280 300 0 0 {name=l368 lab=VREF}
+C {lab_pin.sym} 1320 330 0 0 {name=l369 lab=tail_vref}
+C {lab_pin.sym} 1320 300 0 0 {name=l370 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1450 300 0 0 {name=MN_FB_VREF l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1470 270 0 0 {name=l375 lab=out_vref}
-C {lab_pin.sym} 1430 300 0 0 {name=l376 lab=TEST}
-C {lab_pin.sym} 1470 330 0 0 {name=l377 lab=tail_vref}
-C {lab_pin.sym} 1470 300 0 0 {name=l378 lab=VSS}
+C {lab_pin.sym} 1470 270 0 0 {name=l371 lab=out_vref}
+C {lab_pin.sym} 1430 300 0 0 {name=l372 lab=TEST}
+C {lab_pin.sym} 1470 330 0 0 {name=l373 lab=tail_vref}
+C {lab_pin.sym} 1470 300 0 0 {name=l374 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 190 0 0 {name=MP_MIR_VREF l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 160 0 0 {name=l379 lab=head_vref}
-C {lab_pin.sym} 1280 190 0 0 {name=l380 lab=mirror_vref}
-C {lab_pin.sym} 1320 220 0 0 {name=l381 lab=mirror_vref}
-C {lab_pin.sym} 1320 190 0 0 {name=l382 lab=VDD}
+C {lab_pin.sym} 1320 160 0 0 {name=l375 lab=head_vref}
+C {lab_pin.sym} 1280 190 0 0 {name=l376 lab=mirror_vref}
+C {lab_pin.sym} 1320 220 0 0 {name=l377 lab=mirror_vref}
+C {lab_pin.sym} 1320 190 0 0 {name=l378 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1450 190 0 0 {name=MP_OUT_VREF l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1470 160 0 0 {name=l383 lab=head_vref}
-C {lab_pin.sym} 1430 190 0 0 {name=l384 lab=mirror_vref}
-C {lab_pin.sym} 1470 220 0 0 {name=l385 lab=out_vref}
-C {lab_pin.sym} 1470 190 0 0 {name=l386 lab=VDD}
+C {lab_pin.sym} 1470 160 0 0 {name=l379 lab=head_vref}
+C {lab_pin.sym} 1430 190 0 0 {name=l380 lab=mirror_vref}
+C {lab_pin.sym} 1470 220 0 0 {name=l381 lab=out_vref}
+C {lab_pin.sym} 1470 190 0 0 {name=l382 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1375 90 0 0 {name=MP_HEAD_VREF_A l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1395 60 0 0 {name=l387 lab=head_vref_stack}
-C {lab_pin.sym} 1355 90 0 0 {name=l388 lab=precharge_vref_b}
-C {lab_pin.sym} 1395 120 0 0 {name=l389 lab=head_vref}
-C {lab_pin.sym} 1395 90 0 0 {name=l390 lab=VDD}
+C {lab_pin.sym} 1395 60 0 0 {name=l383 lab=head_vref_stack}
+C {lab_pin.sym} 1355 90 0 0 {name=l384 lab=precharge_vref_b}
+C {lab_pin.sym} 1395 120 0 0 {name=l385 lab=head_vref}
+C {lab_pin.sym} 1395 90 0 0 {name=l386 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1375 10 0 0 {name=MP_HEAD_VREF_B l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1395 -20 0 0 {name=l391 lab=VDD}
-C {lab_pin.sym} 1355 10 0 0 {name=l392 lab=precharge_vref_b}
-C {lab_pin.sym} 1395 40 0 0 {name=l393 lab=head_vref_stack}
-C {lab_pin.sym} 1395 10 0 0 {name=l394 lab=VDD}
+C {lab_pin.sym} 1395 -20 0 0 {name=l387 lab=VDD}
+C {lab_pin.sym} 1355 10 0 0 {name=l388 lab=precharge_vref_b}
+C {lab_pin.sym} 1395 40 0 0 {name=l389 lab=head_vref_stack}
+C {lab_pin.sym} 1395 10 0 0 {name=l390 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 190 0 0 {name=MP_SW_VREF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 160 0 0 {name=l395 lab=out_vref}
-C {lab_pin.sym} 1580 190 0 0 {name=l396 lab=precharge_vref_b}
-C {lab_pin.sym} 1620 220 0 0 {name=l397 lab=TEST}
-C {lab_pin.sym} 1620 190 0 0 {name=l398 lab=VDD}
+C {lab_pin.sym} 1620 160 0 0 {name=l391 lab=out_vref}
+C {lab_pin.sym} 1580 190 0 0 {name=l392 lab=precharge_vref_b}
+C {lab_pin.sym} 1620 220 0 0 {name=l393 lab=TEST}
+C {lab_pin.sym} 1620 190 0 0 {name=l394 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=MN_OFF_VREF l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 270 0 0 {name=l399 lab=out_vref}
-C {lab_pin.sym} 1580 300 0 0 {name=l400 lab=precharge_vref_b}
-C {lab_pin.sym} 1620 330 0 0 {name=l401 lab=VSS}
-C {lab_pin.sym} 1620 300 0 0 {name=l402 lab=VSS}
-T {Estimated wire loads until the block is drawn} 2200 -1060 0 0 0.3 0.3 {}
-T {CW_TEST: 6 x 6 um, 55 fF, the run from the gates and buffers to the TEST pad. CW_PTAT_ISO, CW_VBE_ISO: 4 x 4 um, 25 fF, the route from the resistors at the core} 2200 -1030 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 -900 0 0 {name=CW_TEST model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2300 -930 0 0 {name=l403 lab=TEST}
-C {lab_pin.sym} 2300 -870 0 0 {name=l404 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2400 -900 0 0 {name=CW_PTAT_ISO model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2400 -930 0 0 {name=l405 lab=ptat_iso}
-C {lab_pin.sym} 2400 -870 0 0 {name=l406 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2500 -900 0 0 {name=CW_VBE_ISO model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2500 -930 0 0 {name=l407 lab=TEST}
-C {lab_pin.sym} 2500 -870 0 0 {name=l408 lab=VSS}
-T {CW_VREF: 4 x 4 um, 25 fF, the branch from the VREF output line. CW_S_PTAT, CW_S_VBE, CW_S_VREF: 3 x 3 um, 14 fF, the select lines from the test controller} 2200 -830 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 -700 0 0 {name=CW_VREF model=cap_cmim w=4.0e-6 l=4.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2300 -730 0 0 {name=l409 lab=VREF}
-C {lab_pin.sym} 2300 -670 0 0 {name=l410 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2400 -700 0 0 {name=CW_S_PTAT model=cap_cmim w=3.0e-6 l=3.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2400 -730 0 0 {name=l411 lab=S_PTAT}
-C {lab_pin.sym} 2400 -670 0 0 {name=l412 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2500 -700 0 0 {name=CW_S_VBE model=cap_cmim w=3.0e-6 l=3.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2500 -730 0 0 {name=l413 lab=S_VBE}
-C {lab_pin.sym} 2500 -670 0 0 {name=l414 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2600 -700 0 0 {name=CW_S_VREF model=cap_cmim w=3.0e-6 l=3.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2600 -730 0 0 {name=l415 lab=S_VREF}
-C {lab_pin.sym} 2600 -670 0 0 {name=l416 lab=VSS}
+C {lab_pin.sym} 1620 270 0 0 {name=l395 lab=out_vref}
+C {lab_pin.sym} 1580 300 0 0 {name=l396 lab=precharge_vref_b}
+C {lab_pin.sym} 1620 330 0 0 {name=l397 lab=VSS}
+C {lab_pin.sym} 1620 300 0 0 {name=l398 lab=VSS}
 C {iopin.sym} -900 -1000 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -900 -980 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -900 -960 0 0 {name=p3 lab=VPTAT}
