@@ -37,10 +37,10 @@ cready ready 0 50f
 * start-up cell acts as in silicon, and the bench rejects any state but the working one.
 * A 1 TOhm shunt on every node keeps that transient off a singular matrix in the resistor
 * model, as some mismatch draws need in bench/offset.spice, and leaves the loop gain as it is.
-* The sparse solver with a pivot threshold of 0.5 replaces KLU here, because KLU and the
-* sparse solver at thresholds up to 0.1 have returned wrong AC solutions of this deck
+* The sparse solver with a pivot threshold of 0.8 replaces KLU here, because KLU and the
+* sparse solver at thresholds up to 0.5 have returned wrong AC solutions of this deck
 * (doc/notes/ac-solver.md).
-.option sparse pivrel=0.5 rshunt=1e12
+.option sparse pivrel=0.8 rshunt=1e12
 
 .control
 shell rm -f loop.dat

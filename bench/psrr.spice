@@ -30,7 +30,9 @@ cready ready 0 50f
 * The AC sweep repeats the same power-up for its own operating point.
 * The sparse solver with a pivot threshold of 0.1 replaces KLU, because both KLU and the
 * sparse solver's default threshold returned wrong AC solutions (doc/notes/ac-solver.md).
-.option sparse pivrel=0.1
+* A 1 TOhm shunt on every node gives the drawn blocks' floating nets a DC path, without
+* which the AC solution at 1 Hz missed the DC slope by 1.5 dB at tt with every solver.
+.option sparse pivrel=0.1 rshunt=1e12
 
 * Write the rejection for bench/measure.py, never leaving an older table behind
 .control

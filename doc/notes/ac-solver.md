@@ -45,3 +45,14 @@ The DC slopes were 43.92 dB, 64.90 dB and 55.71 dB. A threshold of 1 ran for ove
 ## What stays open
 
 The check covers the supply path at 1 Hz. It does not prove the loop-gain solutions of the Tian probe. Over the solver settings above the phase margin at fast ranged from 67.6 to 81.0 degrees and the unity gain from 0.27 MHz to 0.47 MHz (the KLU run with its 40 dB gain aside). Every margin is above the 50 degrees of loop_pm, but the loop gain's figures carry that uncertainty, which signoff/pending lists.
+
+## Every block drawn
+
+With the summing legs, the start cell and the mux drawn as well, `.ci/run` on a fresh clone of commit 37e0b4a stopped two AC benches on their own checks:
+
+| Bench, corner | DC slope | AC at 1 Hz, as run | Other settings on scratch copies of the same deck |
+|---|---|---|---|
+| loop, fast | 55.77 dB | 54.56 dB (sparse, pivot threshold 0.5) | KLU 55.65 dB, threshold 0.8 55.78 dB |
+| psrr, tt | 64.90 dB | 66.43 dB (sparse, threshold 0.1) | KLU 66.32 dB, threshold 0.5 66.43 dB, 1 TOhm shunt on every node 65.15 dB |
+
+The loop case is the solver's pivoting again, and the bench now uses a threshold of 0.8, which gave 67.4 to 74.1 degrees of margin and 0.40 to 0.63 MHz of unity gain on the three corners' decks of that run, each within 0.1 dB of its slope at 1 Hz. The psrr case is not the pivoting: every solver gave the same wrong figure, flat from 0.1 mHz to 100 Hz, while the DC slope held at 64.75 dB to 64.90 dB for steps of 0.1 mV to 10 mV and a transient with supply steps of 10 mV gave 64.88 dB. The drawn blocks bring nets that have no DC path but their extracted 1e15 Ohm ties, and the linear AC solution around them is not the derivative of the Newton solution. With a 1 TOhm shunt on every node, as the loop and amplifier benches already have, the AC figure came within 0.3 dB of the slope at tt and within 0.1 dB at slow and fast, and the psrr bench now sets it. Replacing the extracted mux or the extracted summing legs by its schematic also closed the gap to 0.33 dB, which points at the floating nets between those blocks and VREF.
