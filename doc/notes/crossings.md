@@ -42,4 +42,21 @@ Every specification row holds at every crossing. The reference starts, the injec
 
 The loop's unity gain falls to 0.335 MHz at ff_wcs, just under the 0.35 MHz that the PSRR budget of the plan asks for. The PSRR rows still hold there with 25 dB of margin at 100 kHz, so no change was made.
 
-The mux misses two more of its project rows at ff_wcs. Its reading errors of VPTAT (2.09 %) and VBE (1.57 %) exceed 1.5 %, because the 1 MOhm isolation resistors are 10 % higher with wcs rppd and the switch leakage is largest at 110 C, against a VPTAT of only about 72 mV. These misses share the cause of the open mux rows (passive isolation of the test path) and are listed in signoff/pending, with the buffered test path that needs its own review first.
+The mux misses two more of its project rows at ff_wcs. Its reading errors of VPTAT (2.09 %) and VBE (1.57 %) exceed 1.5 %, because the 1 MOhm isolation resistors are 10 % higher with wcs rppd and the switch leakage is largest at 110 C, against a VPTAT of only about 72 mV. These misses shared the cause of the mux rows that were then open (passive isolation of the test path), and the precharged path below resolves them.
+
+## The precharged mux and the injector, every block drawn
+
+Once every block was drawn and the mux had its precharged path, the mux and injector benches were run again at the four crossings with `make crossings CROSSING_BENCHES="mux injector" JOBS=6` on the work tree of commit e006757, whose circuits and benches are those of that commit (3 min 27 s on 6 cores). The mux bench is the eight-event bench of doc/notes/test-mux.md.
+
+| Row | Limit | ff_hot_low | ss_cold_high | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|
+| mux_ready (project) | 0 | 0 | 0 | 0 | 0 |
+| mux_settle (project) | at most 20 us | 0 us | 0 us | 6.62 us | 0 us |
+| largest VREF deviation at a select (no row) | | 0.59 % | 0.27 % | 1.41 % | 0.87 % |
+| mux_read_ptat (project) | at most 1.5 % | 0.44 % | 0.91 % | 0.85 % | 0.97 % |
+| mux_read_vbe (project) | at most 1.5 % | 1.19 % | 1.09 % | 0.93 % | 1.37 % |
+| mux_read_vref (project) | at most 0.5 % | 0.009 % | 0.016 % | 0.014 % | 0.010 % |
+| inj_current, inj_leak | at most 0.5 uA, 0.01 uA | 1.91e-3 uA | 1.86e-5 uA | 2.53e-5 uA | 2.02e-3 uA |
+| inj_vref | at most 0.1 % | 0.0156 % | 1.0e-4 % | 8.3e-5 % | 0.0188 % |
+
+Every row holds at every crossing. At ss_bcs, slow transistors with fast passives, VREF leaves its 1 % band once and is back within 6.6 us. The VBE reading at ff_wcs, 1.37 %, is the nearest to its limit, because the wcs isolation resistor and the 100 MOhm meter both weigh most there.

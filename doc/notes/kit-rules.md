@@ -1,6 +1,6 @@
 # Kit rules measured by the project
 
-layout/check_rules.py measures two rules of the kit on every drawn GDS, beside the kit's DRC that signoff runs. `make rules` runs it on build/layout/arcrest_core.gds and build/layout/arcrest_amp.gds, and `make check` runs `make rules` first. The rule names and layer derivations are those of the IHP-SG13G2 DRC rule deck.
+layout/check_rules.py measures two rules of the kit on every drawn GDS, beside the kit's DRC that signoff runs. `make rules` runs it on the GDS of every drawn block in build/layout/, and `make check` runs `make rules` first. The rule names and layer derivations are those of the IHP-SG13G2 DRC rule deck.
 
 | Rule | Deck section | Value |
 |---|---|---|
@@ -24,8 +24,11 @@ tests/test_rules.py builds small layouts in code, with a pass and a fail for eac
 |---|---|---|
 | arcrest_core | 110 N+ areas, 2 contacted ties, farthest N+ 17.04 um from a tie | M1.e to M4.e pass, nothing wider than 10 um, no Metal5 or TopMetal2 |
 | arcrest_amp | 13 N+ areas, 4 ties, farthest 8.26 um | M1.e to M5.e pass, M5.f passes, no TopMetal2 |
+| arcrest_sum | no N+ outside NWell, 2 ties | M1.e to M5.e pass, M5.f passes, no TopMetal2 |
+| arcrest_start | 35 N+ areas, 3 ties, farthest 4.60 um | M1.e to M5.e pass, M1.f to M5.f pass, no TopMetal2 |
+| arcrest_mux | 63 N+ areas, 11 ties, farthest 5.60 um | M1.e to M5.e pass, M5.f passes on the joined capacitor plates, no TopMetal2 |
 
-Run: `make rules` (`python3 layout/check_rules.py build/layout/arcrest_core.gds build/layout/arcrest_amp.gds`) in `.ci/run` at commit f09c514, whose layout scripts are those of commit de5bd19. The core's worst point is an npn13G2 collector near the middle of the bipolar array, 2.96 um inside the limit, so a larger array needs another tie strip.
+Run: `make rules` (`python3 layout/check_rules.py` on the five GDS) in `.ci/run` at commit e006757. The core's worst point is an npn13G2 collector near the middle of the bipolar array, 2.96 um inside the limit, so a larger array needs another tie strip.
 
 ## Failures met
 

@@ -46,7 +46,7 @@ unless the part is disabled in between. The injector and the held amplifier's ou
 
 ## Block benches
 
-Every bench runs at the corner's process with the corner's header and the drawn core and amplifier extracted. The temperature points are -20, 5, 27, 50, 70, 90 and 110 C, and the supply points are 1.08, 1.2 and 1.32 V. The fit never reads the whole-reference run.
+Every bench runs at the corner's process with the corner's header and every drawn block extracted. The temperature points are -20, 5, 27, 50, 70, 90 and 110 C, and the supply points are 1.08, 1.2 and 1.32 V. The fit never reads the whole-reference run.
 
 | Bench | Block and bias | Gives |
 |---|---|---|

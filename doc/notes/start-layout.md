@@ -16,7 +16,7 @@ signoff/arcrest_start.toml judges the drawing (kind analog) with the row start_r
 | slow | 0.752239 (0.520482 V) | 0.751881 (0.520234 V) |
 | fast | 0.752817 (0.371147 V) | 0.752398 (0.370940 V) |
 
-The extracted figures are from `signoff run signoff/arcrest_start.toml`, and the schematic ones from `signoff sim signoff/arcrest_start.toml start_threshold --corner tt,slow,fast --schematic -j 1`, both on the uncommitted work tree on top of commit f53ae7f. The same run gives area_um2 = 11126 (164.7 x 68.0 um) and 784 fF of wiring, of which 293 fF sit on the 16 floating bar bodies of RDIV. The whole `signoff run signoff/arcrest_start.toml` took 22.3 s user and 1.3 s system time (`/usr/bin/time -v`) and ended SIGNOFF PASS.
+The extracted figures are from `signoff run signoff/arcrest_start.toml`, and the schematic ones from `signoff sim signoff/arcrest_start.toml start_threshold --corner tt,slow,fast --schematic -j 1`, both on the uncommitted work tree on top of commit f53ae7f. The same run gives area_um2 = 11126 (164.7 x 68.0 um) and 784 fF of wiring, of which 293 fF sit on the 16 floating bar bodies of RDIV. The whole `signoff run signoff/arcrest_start.toml` took 22.3 s user and 1.3 s system time (`/usr/bin/time -v`) and ended SIGNOFF PASS. `.ci/run` on a fresh clone of commit e006757 ended this configuration SIGNOFF PASS with the same extracted figures and the same area.
 
 ## Kit rules
 

@@ -20,7 +20,7 @@ The legs' error enters VREF one to one. The limit of 0.5 % is about a tenth of t
 
 M2 matches M1 exactly, and M5 matches a quarter of M3 exactly, in both netlists. The whole figure is M3 against M1, set by the 0.09 V to 0.11 V between their drains. Note that Magic's extraction carries no well-proximity or stress parameters, so the extracted row cannot see the gradients and edge effects that the common centroid and the dummies guard against. It shows that the wiring adds no error.
 
-The extracted figures are from `signoff run signoff/arcrest_sum.toml -j 2`, which ended SIGNOFF PASS and took 14.7 s of CPU (13.46 s user and 1.22 s system, measured with `/usr/bin/time -v`). The schematic figures are from `signoff sim signoff/arcrest_sum.toml sum_match --corner tt,slow,fast --schematic -j 1`. Both ran on the uncommitted work tree on top of commit f53ae7f, after `make netlists` and `make build/layout/arcrest_sum.gds`.
+The extracted figures are from `signoff run signoff/arcrest_sum.toml -j 2`, which ended SIGNOFF PASS and took 14.7 s of CPU (13.46 s user and 1.22 s system, measured with `/usr/bin/time -v`). The schematic figures are from `signoff sim signoff/arcrest_sum.toml sum_match --corner tt,slow,fast --schematic -j 1`. Both ran on the uncommitted work tree on top of commit f53ae7f, after `make netlists` and `make build/layout/arcrest_sum.gds`. `.ci/run` on a fresh clone of commit e006757 ended this configuration SIGNOFF PASS with the same extracted figures and the same area.
 
 | Figure | Value |
 |---|---|

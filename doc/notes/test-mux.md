@@ -1,40 +1,49 @@
 # Test mux while running
 
-The test mux routes VPTAT, VBE (taken from VA) and VREF to the TEST pin. VPTAT and VA each reach TEST through an rppd isolation resistor, R_ISO_PTAT and R_ISO_VBE. Each is built from 18 segments of 0.5 x 110 um in series. The PTAT gate (MN_PTAT and MP_PTAT) sits at the TEST end of R_ISO_PTAT. The VBE gate is MP_VBE alone, placed at the VA end of R_ISO_VBE. VREF goes to its gate directly, and that gate has two NMOS in series (MN_VREF_A, MN_VREF_B) beside MP_VREF. The netlist (`make netlists`, build/netlist/arcrest_mux.spice) contains exactly 18 + 18 resistor segments. A DC run of one resistor on its own gives these values:
+The test mux routes VPTAT, VBE (taken from VA) and VREF to the TEST pin. The reading is taken through a passive path. VPTAT and VA each reach TEST through an rppd isolation resistor, R_ISO_PTAT and R_ISO_VBE, each 18 segments of 0.5 x 110 um in series (1.008 MOhm at tt, 1.101 MOhm at slow, 0.923 MOhm at fast). The PTAT gate (MN_PTAT and MP_PTAT) sits at the TEST end of R_ISO_PTAT, the VBE gate (MP_VBE alone) at the VA end of R_ISO_VBE, and VREF reaches its gate (MN_VREF_A and MN_VREF_B in series beside MP_VREF) directly.
 
-| Corner | Resistance |
-|---|---|
-| tt, 27 C | 1.008 MOhm |
-| slow (wcs), -20 C | 1.101 MOhm |
-| fast (bcs), 110 C | 0.923 MOhm |
+TEST carries 20 pF, and the charge that it needs to reach the selected node (about 14 pC) cannot come through 1 MOhm from a loop node that carries 3.7 uA without either dropping READY or taking far longer than 20 us (the attempts below). A precharged path therefore supplies that charge from VDD before the passive gate closes.
 
-The on-resistance of the gates, from DC runs of the mux alone with the node voltages of the bench, is 13 to 37 kOhm for MP_VBE (5 mV across it) and 8 to 14 kOhm for the VREF gate near VREF (at most 36 kOhm with TEST at 0 V).
+## Precharged path
+
+Each select has a one-shot made of rppd and cap_cmim alone. While the select is high, MP_CHG charges C_TMR (three 30 x 30 um units, 4.0 pF) through R_TMR (17 bars of 0.5 x 160 um, 1.41 MOhm at tt). MN_DIS empties the timer within nanoseconds when the select falls, so every rising edge gives a full pulse. EXPIRED rises once the timer crosses the threshold of MP_EXP and MN_EXP, near half the supply, and PRECHARGE is the select and not EXPIRED. While PRECHARGE is high the passive gate stays open and the select's buffer drives TEST. When it falls the buffer is switched off and EXPIRED closes the passive gate. A falling select opens its gate within a few gate delays and starts nothing.
+
+| Buffer | Input | Stage | Output to TEST | Off state |
+|---|---|---|---|---|
+| VPTAT | MP_IN_PTAT, a gate on VPTAT | PMOS pair (8/2 and 6/2 um) on an NMOS mirror of 20/2 um in weak inversion, feedback from its own output | MN_SW_PTAT_A and _B in series | the middle node held at VPTAT by MN_GUARD_PTAT, the output at VSS |
+| VBE | MN_IN_VBE, a gate on VBE | NMOS pair (4/1 um) on a PMOS mirror, feedback from TEST | MP_SW_VBE | gate at VDD, the output at VSS, the mirror cut from VDD by MP_HEAD_VBE_A and _B |
+| VREF | MN_IN_VREF, a gate on VREF | as VBE | MP_SW_VREF | as VBE |
+
+Each buffer has its own rppd bias (five bars for VPTAT, six for VBE and VREF) that conducts only while its one-shot runs, with three tail units on the bias device. A buffer draws 4.2 uA to 8.8 uA while it runs (tt 5.9 to 6.6 uA, slow 4.2 to 4.8 uA, fast 8.1 to 8.8 uA, from DC runs of each buffer alone with its enable held high), on top of the current that charges TEST. The VPTAT pair is ratioed 8:6, because at 40 mV to 75 mV of output the mirror's output device runs with little drain voltage and carries less than its diode side, and a narrower feedback device cancels the offset that this leaves (13 mV to 16 mV with equal devices, under 3 mV ratioed, DC runs of the buffer alone at 55 mV of input).
+
+The output switches are chosen for what leaks into TEST while the reading is taken, because every nanoampere there moves the VPTAT reading by about 1 mV through R_ISO_PTAT. At fast, 110 C an off 0.15 x 0.5 um NMOS with 70 mV across it leaks 7 nA, and the minimum-length device 0.5 nA. The VBE and VREF buffers therefore reach TEST through a PMOS whose gate is at VDD while off, which leaves only its junction leakage (0.23 nA for a 4 um device in a DC run, about a quarter of that for the 1 um device used). The VPTAT buffer needs an NMOS to reach 50 mV, so it has two in series with their middle node held at VPTAT while off. With TEST reading VPTAT the switch next to TEST then has no voltage across it. Gate leakage also counts at fast: an 8 x 2 um PMOS with its gate at 70 mV and its channel at VDD passes 6 nA through the oxide, so no buffer input or feedback gate sits on TEST or on a loop node with the supply across its oxide while the buffer is off.
+
+With every select low the mux draws 0.3 nA at tt and 0.04 nA at slow. At fast, 110 C the lv devices leak 14 nA in all, against 7 nA for the passive mux alone (DC runs of the mux alone with every select low). Logic NMOS are 0.15 x 0.13 um and stacked in pairs where they are off in that state, because the minimum-length device leaks least in this PDK at that corner, and logic PMOS are 1 um long.
 
 ## Bench
 
-bench/mux.spice powers the reference up and then raises each select twice while it runs, with TEST precharged to 0 V before the first event and to 0.6 V before the second. It checks READY over each 200 us slot, finds when VREF last left its 1 % band after the select edge, and compares TEST with the selected node just before the select falls. The deck prints its figures only when every measure has succeeded. Otherwise it prints the count of failed measures. No change to the bench was needed, because each miss below is a real one.
-
-One run takes 66 s to 130 s of CPU with the sign-off options (method=gear maxord=1 reltol=1e-4), measured as the user time of `signoff sim` at one corner on a loaded machine. The slow corner is the longest.
+bench/mux.spice powers the reference up and then runs eight select events. Six slots of 120 us raise S_PTAT, S_PTAT, S_VBE, S_VBE, S_VREF and S_VREF, each for 100 us from 10 us into its slot, with TEST precharged by the bench to 0 V before the first slot of a select and to 0.6 V before the second. The last S_VREF then hands over to S_PTAT, and S_PTAT to S_VBE, with no gap between them. For each event the deck checks READY from 5 us before the edge to the end of the event's window, finds the largest VREF deviation and when VREF last left its 1 % band, and compares TEST with the selected node 0.2 us before the select falls or hands over. It prints its figures only when every measure has succeeded, and otherwise the count of failed measures. The slots were 200 us long with a reading after 150 us before the precharged path. With it, VREF stays inside its 1 % band, and the reading is taken after 100 us, five time constants of the passive path, which leaves the residual of the precharge (at most 15 mV) under 0.1 mV.
 
 ## Results
 
-Each figure was made on the schematic as it stands with `signoff sim signoff/arcrest.toml mux --corner CORNER -j 1`, one run for each corner named in the column. `signoff run signoff/arcrest.toml` at commit 6db9457 gave the same figures.
+`.ci/run` on a fresh clone of commit e006757, every block extracted:
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| mux.ready_low_count | 0 | 1 (missed) | 1 (missed) | 0 |
-| mux.settle_us | 20 | 59.3 (missed) | 65.5 (missed) | 53.5 (missed) |
-| mux.read_err_ptat_pct | 1.5 | 0.99 | 1.22 | 1.12 |
-| mux.read_err_vbe_pct | 1.5 | 1.10 | 1.28 | 1.20 |
-| mux.read_err_vref_pct | 0.5 | 0.010 | 0.014 | 0.009 |
+| mux.ready_low_count | 0 | 0 | 0 | 0 |
+| mux.settle_us | 20 | 0 | 0 | 0 |
+| mux.vref_dev_pct (largest VREF deviation, no row) | | 0.28 | 0.62 | 0.82 |
+| mux.read_err_ptat_pct | 1.5 | 0.90 | 0.96 | 0.91 |
+| mux.read_err_vbe_pct | 1.5 | 1.02 | 1.12 | 1.18 |
+| mux.read_err_vref_pct | 0.5 | 0.010 | 0.014 | 0.010 |
 
-The three reading rows are met at every corner. The slow corner now runs to the end. The earlier "Timestep too small" abort during power-up is gone with the reworked start cell and the sign-off options above.
+A settle_us of 0 means that VREF never left its 1 % band. The largest deviation comes from the S_VREF events, where TEST, precharged by the VREF buffer to within 8 mV at fast, shares its charge with the 12 pF on VREF when the gate closes. The reading errors are mostly the 100 MOhm meter, which costs about 1 % through 1 MOhm. signoff/arcrest_mux.toml holds the one-shot itself to 3 us to 6 us (doc/notes/mux-layout.md).
 
 ## Design failures
 
-### A select disturbs the loop for too long
+### A select disturbed the loop for too long on the passive path alone
 
-The settle row misses at every corner, and READY drops at tt and slow. The slots that fail are the ones that move TEST a long way. The VREF deviations below are the largest in each slot, from the runs in the results table:
+Before the precharged path, the settle row missed at every corner and READY dropped at tt and slow. The VREF deviations below are the largest in each slot of the earlier six-event bench, from `signoff sim signoff/arcrest.toml mux --corner CORNER -j 1` on the schematics at commit 6db9457:
 
 | Event | tt | slow | fast | Cause |
 |---|---|---|---|---|
@@ -46,7 +55,7 @@ Current pushed into VPTAT, or drawn from VA, changes the PTAT current by the sam
 
 No passive path in the mux meets both rows. The charge that TEST needs (20 pF at up to 0.69 V, about 14 pC) must come from a node that carries only 3.7 uA of leg current. Delivering it within 20 us takes about 0.7 uA on average, which is more than the 0.62 uA peak from VA that already drops READY at tt. A smaller current keeps READY high but settles later.
 
-Every attempt at these two rows so far:
+Every attempt at these two rows on the passive path:
 
 | # | Change | Corner | ready_low_count | settle_us | Reading rows | Run |
 |---|---|---|---|---|---|---|
@@ -66,7 +75,27 @@ Every attempt at these two rows so far:
 
 Change 7 limits the current drawn from VA instead of the resistor alone. The long PMOS passes 0.53 uA with 0.3 V across it at tt, and its on-resistance at the reading (0.33 MOhm at tt, 0.24 at slow, 0.57 at fast) replaces the six segments that were removed. The S_VBE dip falls from 35 % to 5 % at tt and from 35 % to 8 % at slow, and READY stays high at every corner. The settle row gets worse, because the charge now comes at a lower current. At fast VA is only 0.49 V, so the switch is both weaker and slower. TEST is still 10 mV short of VA when the select falls, and the VBE reading misses. Change 7 is therefore not in the schematic. It shows that READY can be held by limiting the current drawn from VA, but a limit that holds READY at tt and slow leaves too little drive at fast.
 
-The fix is open. TEST must be charged from the supply, not from the loop nodes, before the passive path takes over. One way is a short enable pulse on each select that drives TEST through a unity-gain buffer from the selected node for a few microseconds, after which only the resistor path stays on. The buffer then needs only about 30 mV of accuracy, because the resistor path corrects the rest within the slot. Replica legs on PG would be another way, but the mux has no PG port. Either one changes the architecture of the mux and needs a design review of its own.
+The fix was to charge TEST from the supply before the passive path takes over, which changed the architecture of the mux. The precharged path above was reviewed as part of the second-release plan before it was built (doc/design_review.rst, rows 17 to 21).
+
+### Attempts on the precharged path
+
+Each row is one set of runs. The scratch runs replaced the mux subcircuit in decks that `signoff sim signoff/arcrest.toml mux` wrote, and ran them with ngspice directly. Attempts 9 to 12 used the six-event bench of 200 us slots, attempt 13 the present eight-event bench.
+
+| # | Change | Corner | ready_low_count | settle_us | Reading rows | Run |
+|---|---|---|---|---|---|---|
+| 8 | first precharged mux: one-shot of 16 bars and three units, buffers with feedback from their own output, VPTAT pair equal | mux alone | | | PTAT precharge 45 mV off at tt, VBE 70 mV short at slow, one-shot 2.7 us at tt | mux alone, transient, core and amplifier decks at commit f53ae7f |
+| 9 | one-shot of 18 bars, VBE and VREF feedback from TEST, VPTAT pair 8:6, guarded VPTAT switch | tt, fast | 0, 0 | 0, 0 | met | scratch decks of commit f53ae7f |
+| 9 | same | slow | stopped at 275 us | | | same, "Timestep too small" in the core's Q2 after NaN in its self-heating |
+| 10 | weak off pull-downs | slow | stopped at 75 us | | | same |
+| 11 | logic gates 1 um long | tt, slow, fast | 0, 0, 0 | 0, 0, 0 | met (ptat 0.91, 1.08, 0.99 %) | same |
+| 12 | logic NMOS back to 0.13 um with stacks, MP_BOFF 4 um long, 17 timer bars (commit d0cf673) | tt, slow, fast | 0, 0, 0 | 0, 0, 0 | met (ptat 0.91, 1.08, 0.99 %) | same |
+| 12 | same, with the summing legs and the start cell extracted | slow | stopped at 75 us | | | scratch decks with those two blocks drawn |
+| 13 | the foot switch under the VPTAT mirror removed, eight-event bench | tt, slow, fast | 0, 0, 0 | 0, 0, 0 | met (ptat 0.92, 1.01, 0.91 %) | same |
+| 13 | same, mux drawn | tt, slow, fast | 0, 0, 0 | 0, 0, 0 | met | `.ci/run` at commit e006757, results above |
+
+### The solver stopped at the end of a precharge
+
+At slow the whole-reference transient stopped with "Timestep too small" in a unit of the extracted core's Q2, after "The temperature limiting function received NaN", at the end of a VPTAT precharge (attempts 9, 10 and 12). The extracted bipolars run with the model's self-heating, and VPTAT is the emitter node of Q2. A sharp edge that reaches VPTAT through the gate of MP_IN_PTAT drives a Newton iteration far enough to give NaN there. Three edges did it: logic gates of minimum length (attempt 9), a foot switch under the VPTAT mirror that cut the mirror off while the tail still ran and let it float up under MP_IN (attempt 12), and a tail that turned off in nanoseconds. MP_BOFF is now 4 um long, so the tail turns off over about 100 ns, and the foot switch is gone, because with the tail off and the output held at VSS the off buffer has no path from VDD to VSS without it.
 
 ### The VPTAT reading was 3.3 % high at fast
 
