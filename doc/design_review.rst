@@ -72,7 +72,7 @@ The plan was reviewed before design work began, and a second reading of the plan
      - medium
      - At most 45 s of CPU per 1 ms run (selft = 0, a 40 us tail, a breakpoint at the ramp's end, few saved nodes), CI budgeted by run count.
      - the first 1 ms run's CPU time in doc/notes/power-up-cpu-time.md; the CI run's duration
-     - met: with the longer resistor unit, ``.ci/run`` at commit f09c514 ran both Monte Carlo sets in 15 min 49 s on 8 cores and 6747 s of CPU, about 56 minutes on 2 cores (doc/notes/power-up-cpu-time.md). With the model, the controller's benches and flow and the d_cosim bench added, ``.ci/run`` at commit a13bb15 took 19 min 34 s and 7045 s of CPU. With every block extracted, the mux bench's eight events and the loop step, ``.ci/run`` at commit e006757 took 29 min 45 s and 10,687 s of CPU, under the 12,000 s that fit 120 minutes on two cores
+     - met: with the longer resistor unit, ``.ci/run`` at commit f09c514 ran both Monte Carlo sets in 15 min 49 s on 8 cores and 6747 s of CPU, about 56 minutes on 2 cores (doc/notes/power-up-cpu-time.md). With the model, the controller's benches and flow and the d_cosim bench added, ``.ci/run`` at commit a13bb15 took 19 min 34 s and 7045 s of CPU. With every block extracted, the mux bench's eight events and the loop step, ``.ci/run`` at commit e006757 took 29 min 45 s and 10,687 s of CPU, and at commit ad7c556, with the same circuits and benches, 30 min 19 s and 11,199 s, under the 12,000 s that fit 120 minutes on two cores
    * - 11
      - In normal use the tester clock is absent. If the controller registers bgr_en, inj_off or the selects, en_req alone never enables the reference, and an inj_off flop that powers up high blocks start-up.
      - high

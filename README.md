@@ -81,7 +81,7 @@ On a fresh machine, two commands do everything:
     make sim      # netlists and layouts, then the typical power-up: VREF, start-up time and supply current
     make check    # unit tests, netlists, layouts, the kit-rule check, then `signoff run` on every configuration in signoff/, then the pending list
 
-`make check` is the test command that CI runs through .ci/run, after `make sim`. On 8 cores .ci/run took 29 min 45 s and 10,687 s of CPU on a fresh clone of commit e006757. `make netlists` writes the leaf-cell netlists into build/netlist/, `make layout` draws the five blocks into build/layout/, and `signoff sim signoff/arcrest.toml BENCH --corner tt` runs one bench while you work. `make crossings`, `make injector-ends` and `make second-order` are the runs outside CI that doc/notes/ records. `make result-plots` draws the datasheet's plots from a sign-off run, and `make plots` the layout pictures (the first needs matplotlib, the second KLayout's Python module).
+`make check` is the test command that CI runs through .ci/run, after `make sim`. On 8 cores .ci/run took 29 min 45 s and 10,687 s of CPU on a fresh clone of commit e006757, and 30 min 19 s and 11,199 s of CPU on one of commit ad7c556, whose circuits and benches are the same. The CPU time must stay under 12,000 s, so that CI finishes within 120 minutes on two cores. `make netlists` writes the leaf-cell netlists into build/netlist/, `make layout` draws the five blocks into build/layout/, and `signoff sim signoff/arcrest.toml BENCH --corner tt` runs one bench while you work. `make crossings`, `make injector-ends` and `make second-order` are the runs outside CI that doc/notes/ records. `make result-plots` draws the datasheet's plots from a sign-off run, and `make plots` the layout pictures (the first needs matplotlib, the second KLayout's Python module).
 
 | Configuration | Kind | What it judges |
 |---|---|---|
