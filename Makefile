@@ -31,7 +31,7 @@ GDS := $(LAYOUTS:%=build/layout/%.gds)
 
 layout: $(GDS)
 
-build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/rows.tcl layout/extblock.py
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/rows.tcl layout/channels.tcl layout/extblock.py
 	@mkdir -p build/layout
 	@echo "drawing $*"
 	@rm -f $@

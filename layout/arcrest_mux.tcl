@@ -266,6 +266,7 @@ box values 0 0 0 0
 
 # Drawing helpers
 source [file join [file dirname [info script]] draw.tcl]
+source [file join [file dirname [info script]] channels.tcl]
 
 proc via_stack {from to x y} {
     for {set level $from} {$level < $to} {incr level} {
@@ -387,18 +388,7 @@ foreach {name first count net_first net_last} $array_strings {
 }
 
 # Group the terminals into channel sections, one track per net and section
-array set section_taps {}
-array set net_sections {}
-array set net_xs {}
-foreach terminal $terminals {
-    lassign $terminal channel side net x
-    set key $channel,$side,$net
-    if {![info exists section_taps($key)]} {
-        lappend net_sections($net) $key
-    }
-    lappend section_taps($key) $x
-    lappend net_xs($net) $x
-}
+group_terminals
 
 # Keep the logic out of every channel that holds a quiet net
 for {set channel 0} {$channel <= $row_count} {incr channel} {
@@ -471,41 +461,7 @@ foreach net $spine_nets {
 }
 
 # Pack the tracks of each section, nets whose spans do not meet sharing a track
-array set track_of {}
-array set section_tracks {}
-foreach key [lsort [array names section_taps]] {
-    lassign [split $key ,] channel side net
-    set xs $section_taps($key)
-    if {[info exists spine_x($net)]} {
-        lappend xs $spine_x($net)
-    }
-    set span($key) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-    lappend by_section($channel,$side) $key
-}
-foreach section [array names by_section] {
-    set ends {}
-    foreach key [lsort -command {apply {{a b} {
-        global span
-        expr {[lindex $span($a) 0] < [lindex $span($b) 0] ? -1 : 1}
-    }}} $by_section($section)] {
-        lassign $span($key) low high
-        set track -1
-        for {set k 0} {$k < [llength $ends]} {incr k} {
-            if {[lindex $ends $k] + 1.0 < $low} {
-                set track $k
-                break
-            }
-        }
-        if {$track < 0} {
-            set track [llength $ends]
-            lappend ends $high
-        } else {
-            lset ends $track $high
-        }
-        set track_of($key) $track
-    }
-    set section_tracks($section) [llength $ends]
-}
+pack_tracks
 
 # Stack channels and rows upward from the bottom edge, the channel over the passive gates
 # clear of the isolation band
@@ -694,16 +650,7 @@ foreach unit $units {
 puts "arcrest_mux: routing"
 
 # Tracks on Metal3, each reaching its spine
-foreach key [array names track_of] {
-    lassign [split $key ,] channel side net
-    lassign $span($key) low high
-    set y $track_y($key)
-    rect metal3 [expr {$low - 0.2}] [expr {$y - 0.2}] [expr {$high + 0.2}] [expr {$y + 0.2}]
-    if {[info exists spine_x($net)]} {
-        via 3 $spine_x($net) $y
-        lappend spine_ys($net) $y
-    }
-}
+draw_tracks
 
 puts "arcrest_mux: placing capacitors"
 
@@ -768,36 +715,17 @@ foreach key [array names cap_at] {
 }
 
 # Spines on Metal4 between their lowest and highest taps
-foreach net $spine_nets {
-    set x $spine_x($net)
-    set y1 [tcl::mathfunc::min {*}$spine_ys($net)]
-    set y2 [tcl::mathfunc::max {*}$spine_ys($net)]
-    rect metal4 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y2 + 0.2}]
-}
+draw_spines $spine_nets
 
 puts "arcrest_mux: labelling"
 
-# Label a net on its lowest spine tap, or on its only track
-proc label_net {net port} {
-    global spine_x spine_ys net_sections track_of track_y span
-    if {[info exists spine_x($net)]} {
-        set x $spine_x($net)
-        set y [tcl::mathfunc::min {*}$spine_ys($net)]
-        label_on $net metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] $port
-    } else {
-        set key [lindex $net_sections($net) 0]
-        set x [lindex $span($key) 0]
-        set y $track_y($key)
-        label_on $net metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] $port
-    }
-}
-
+# Label each net at the bottom of its spine, or on its only track
 set port 0
 foreach net $ports {
-    label_net $net [incr port]
+    label_net $net [incr port] min
 }
 foreach net $probed {
-    label_net $net 0
+    label_net $net 0 min
 }
 
 # Write the GDS

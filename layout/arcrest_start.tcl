@@ -173,6 +173,7 @@ box values 0 0 0 0
 
 # Drawing helpers
 source [file join [file dirname [info script]] draw.tcl]
+source [file join [file dirname [info script]] channels.tcl]
 
 # MOS unit outline from the generator, relative to the bottom of its Activ (the row base).
 # Units under 0.3 um wide get dogbone ends, 0.03 um longer on each side.
@@ -270,18 +271,7 @@ set row_count $row_index
 lappend terminals [list 0 gate DIV_TOP $x_divtop] [list 0 gate SUPTAP $x_suptap] [list 0 gate VSS $x_ringtap]
 
 # Group the terminals into channel sections, one track per net and section
-array set section_taps {}
-array set net_sections {}
-array set net_xs {}
-foreach terminal $terminals {
-    lassign $terminal channel side net x
-    set key $channel,$side,$net
-    if {![info exists section_taps($key)]} {
-        lappend net_sections($net) $key
-    }
-    lappend section_taps($key) $x
-    lappend net_xs($net) $x
-}
+group_terminals
 
 # Give a Metal4 spine to every net with more than one track, and to the kickback
 # capacitor nets, which reach down into the divider band
@@ -310,41 +300,7 @@ foreach net $spine_nets {
 }
 
 # Pack the tracks of each section, nets whose spans do not meet sharing a track
-array set track_of {}
-array set section_tracks {}
-foreach key [lsort [array names section_taps]] {
-    lassign [split $key ,] channel side net
-    set xs $section_taps($key)
-    if {[info exists spine_x($net)]} {
-        lappend xs $spine_x($net)
-    }
-    set span($key) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-    lappend by_section($channel,$side) $key
-}
-foreach section [array names by_section] {
-    set ends {}
-    foreach key [lsort -command {apply {{a b} {
-        global span
-        expr {[lindex $span($a) 0] < [lindex $span($b) 0] ? -1 : 1}
-    }}} $by_section($section)] {
-        lassign $span($key) low high
-        set track -1
-        for {set k 0} {$k < [llength $ends]} {incr k} {
-            if {[lindex $ends $k] + 1.0 < $low} {
-                set track $k
-                break
-            }
-        }
-        if {$track < 0} {
-            set track [llength $ends]
-            lappend ends $high
-        } else {
-            lset ends $track $high
-        }
-        set track_of($key) $track
-    }
-    set section_tracks($section) [llength $ends]
-}
+pack_tracks
 
 # Stack channels and rows upward from the divider band
 array set track_y {}
@@ -476,16 +432,7 @@ foreach unit $units {
 puts "arcrest_start: routing"
 
 # Tracks on Metal3, each reaching its spine
-foreach key [array names track_of] {
-    lassign [split $key ,] channel side net
-    lassign $span($key) low high
-    set y $track_y($key)
-    rect metal3 [expr {$low - 0.2}] [expr {$y - 0.2}] [expr {$high + 0.2}] [expr {$y + 0.2}]
-    if {[info exists spine_x($net)]} {
-        via 3 $spine_x($net) $y
-        lappend spine_ys($net) $y
-    }
-}
+draw_tracks
 
 puts "arcrest_start: placing capacitors"
 
@@ -519,36 +466,17 @@ if {$low2 < $high1 + 2.0 && $low1 < $high2 + 2.0} {
 }
 
 # Spines on Metal4 between their lowest and highest taps
-foreach net $spine_nets {
-    set x $spine_x($net)
-    set y1 [tcl::mathfunc::min {*}$spine_ys($net)]
-    set y2 [tcl::mathfunc::max {*}$spine_ys($net)]
-    rect metal4 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y2 + 0.2}]
-}
+draw_spines $spine_nets
 
 puts "arcrest_start: labelling"
 
-# Label a net on its spine top, or on its only track
-proc label_net {net port} {
-    global spine_x spine_ys net_sections track_of track_y span
-    if {[info exists spine_x($net)]} {
-        set x $spine_x($net)
-        set y [tcl::mathfunc::max {*}$spine_ys($net)]
-        label_on $net metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] $port
-    } else {
-        set key [lindex $net_sections($net) 0]
-        set x [lindex $span($key) 0]
-        set y $track_y($key)
-        label_on $net metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] $port
-    }
-}
-
+# Label each net at the top of its spine, or on its only track
 set port 0
 foreach net $ports {
-    label_net $net [incr port]
+    label_net $net [incr port] max
 }
 foreach net $probed {
-    label_net $net 0
+    label_net $net 0 max
 }
 
 # Write the GDS
