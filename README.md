@@ -99,7 +99,7 @@ On a fresh machine, two commands do everything:
 |---|---|
 | xschem/ | leaf schematics, and their symbols with the script that writes them |
 | spice/ | arcrest.spice, the hand-written top level |
-| layout/ | Magic Tcl scripts of the five drawn blocks, the EXTBlock step and the kit-rule check |
+| layout/ | Magic Tcl scripts of the five drawn blocks, their shared helpers (draw.tcl for shapes and vias, rows.tcl for the amplifier and summing-leg rows, channels.tcl for the channel routing of the start cell and mux), the EXTBlock step and the kit-rule check |
 | bench/ | ngspice testbenches, one deck a bench, and measure.py |
 | model/ | arcrest_model.sv, the real-number model, its fit from block runs (fit.py) and the fitted parameters of each corner, which fit.py generates |
 | rtl/ | arcrest_ctrl.sv, the test controller |
