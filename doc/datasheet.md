@@ -134,7 +134,7 @@ The start-up Monte Carlo runs 40 samples with fixed seeds at slow, -20 C, 1.08 V
 | Hold check | 1 | 1 | 0 | injector forced off, READY must stay high |
 | Measure | 1 | 0 | one high | a precharge of 3.9 to 5.5 us, then VPTAT, VBE or VREF on TEST through the passive gate |
 
-A rising select starts that select's one-shot. For 3.9 to 5.5 us (mux_pulse in run A, shortest at fast) a buffer drives TEST from the supply to within 15 mV of the selected node, and the passive gate then closes. TEST settles through the 1 MOhm isolation resistor with a time constant of about 20 us, so take the reading 100 us after the select rises, as the mux bench does. VREF stays within 1 % of its value throughout (0.82 % at most in run A), and READY stays high. A falling select opens its gate at once, and one select can hand over to another with no gap. While the buffer runs, the mux draws 4.2 uA to 8.8 uA more from VDD. With every select low it draws 0.3 nA at tt and 14 nA at fast, 110 C (doc/notes/test-mux.md).
+A rising select starts that select's one-shot. For 3.9 to 5.5 us (mux_pulse in run A, shortest at fast) a buffer drives TEST from the supply to within 15 mV of the selected node, and the passive gate then closes. TEST settles through the 1 MOhm isolation resistor with a time constant of about 20 us, so take the reading 100 us after the select rises, as the mux bench does. VREF stays within 1 % of its value throughout (0.82 % at most in run A), and READY stays high. A falling select opens its gate at once, and one select can hand over to another with no gap. While the buffer runs, the mux draws 4.2 uA to 8.8 uA more from VDD. With every select low it draws 0.3 nA at tt and 14.1 nA at fast, 110 C, more than the 10 nA that the architecture allows it (doc/notes/test-mux.md, listed in signoff/pending).
 
 arcrest_ctrl (rtl/arcrest_ctrl.sv) sits in the digital domain and drives EN, INJ_OFF and the selects. With test_en low it passes en_req to bgr_en and holds inj_off and every select low through gates alone, so the reference works without the tester clock and whatever its flip-flops hold. With test_en high the controller owns EN, which stays high except during a test.
 
@@ -201,4 +201,4 @@ The core holds a 9 x 8 npn13G2 array with Q1's eight units at the centre and a r
 
 ## Open items
 
-signoff/pending lists every item not yet met. With every row met on the extracted blocks, it holds the READY pulse that the bare schematic of the start cell shows as the injector lets go (doc/notes/schematic-column.md). doc/design_review.rst lists each fault found in the plan and its test. Rows 18 to 21 there concern the trim, which is not built yet.
+signoff/pending lists every item not yet met. With every row met on the extracted blocks, it holds the READY pulse that the bare schematic of the start cell shows as the injector lets go (doc/notes/schematic-column.md), and the mux's 14.1 nA with every select low at fast, 110 C, against the architecture's 10 nA. doc/design_review.rst lists each fault found in the plan and its test. Rows 18 to 21 there concern the trim, which is not built yet.

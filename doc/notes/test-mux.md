@@ -20,6 +20,16 @@ The output switches are chosen for what leaks into TEST while the reading is tak
 
 With every select low the mux draws 0.3 nA at tt and 0.04 nA at slow. At fast, 110 C the lv devices leak 14 nA in all, against 7 nA for the passive mux alone (DC runs of the mux alone with every select low). Logic NMOS are 0.15 x 0.13 um and stacked in pairs where they are off in that state, because the minimum-length device leaks least in this PDK at that corner, and logic PMOS are 1 um long.
 
+That misses the 10 nA that the architecture allows the mux with every select low, and the figure is listed as unmet in signoff/pending (mux_idle_current). A DC operating point of the mux schematic alone, built from commit 68e630a, with VPTAT, VBE and VREF held at 70 mV, 0.5 V and 0.6 V and TEST on 100 MOhm, gives the supply currents below. The split comes from the drain currents of the devices with a terminal on VDD in the fast run.
+
+| Corner | Supply current | Logic of the one-shots | Bias, head and tail devices of the buffers |
+| --- | --- | --- | --- |
+| tt, 27 C, 1.2 V | 0.29 nA | | |
+| slow, -20 C, 1.08 V | 0.04 nA | | |
+| fast, 110 C, 1.32 V | 14.1 nA | about 6.6 nA | about 4.8 nA |
+
+No attempt at this figure has been made yet. The candidates are narrower head switches in the VBE and VREF buffers, a stacked switch above the VPTAT tail, and fewer logic gates in each one-shot. Each changes the drawn mux, so the mux rows must be run again on the extracted reference after it.
+
 ## Bench
 
 bench/mux.spice powers the reference up and then runs eight select events. Six slots of 120 us raise S_PTAT, S_PTAT, S_VBE, S_VBE, S_VREF and S_VREF, each for 100 us from 10 us into its slot, with TEST precharged by the bench to 0 V before the first slot of a select and to 0.6 V before the second. The last S_VREF then hands over to S_PTAT, and S_PTAT to S_VBE, with no gap between them. For each event the deck checks READY from 5 us before the edge to the end of the event's window, finds the largest VREF deviation and when VREF last left its 1 % band, and compares TEST with the selected node 0.2 us before the select falls or hands over. It prints its figures only when every measure has succeeded, and otherwise the count of failed measures. The slots were 200 us long with a reading after 150 us before the precharged path. With it, VREF stays inside its 1 % band, and the reading is taken after 100 us, five time constants of the passive path, which leaves the residual of the precharge (at most 15 mV) under 0.1 mV.
