@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout rules plots symbols sim check unit clean crossings injector-ends second-order cosim result-plots
+.PHONY: all netlists layout rules plots symbols sim check unit clean crossings injector-ends second-order tempco-settled cosim result-plots
 
 all: netlists
 
@@ -85,6 +85,11 @@ injector-ends: netlists layout
 second-order: netlists layout
 	signoff sim signoff/arcrest.toml power_up en_pulse --corner tt --samples 0 \
 	  -D maxord=2 -j $(JOBS) --out build/signoff/second_order
+
+# Temperature sweep read once TEST has settled, 5 ms after each power-up, outside CI
+tempco-settled: netlists layout
+	signoff sim signoff/arcrest.toml tempco --corner tt,slow,fast --samples 0 \
+	  --at hold_us=5000 -j $(JOBS) --out build/signoff/tempco_settled
 
 # Compile the controller with its tester sequence for the d_cosim bench
 cosim: build/cosim/arcrest_ctrl_cosim.vvp
