@@ -18,7 +18,7 @@ The plan was reviewed before design work began, and a second reading of the plan
      - high
      - R2/R1 = 7.8 from a core temperature sweep, every resistor a string of one rppd unit segment. The unit is now 1.2 x 18.9 um (R1 9, R2 70, R3 40, R3D 160 segments, R2/R1 = 7.78), which halves the CPU time of every run (doc/notes/resistor-unit.md).
      - tempco row at tt, slow and fast; the sweep in doc/notes/core-temperature-sweep.md
-     - met: 13.9, 9.7 and 13.8 ppm/C at tt, slow and fast with every block extracted, in ``.ci/run`` at commit e006757
+     - met: 14.4, 9.7 and 16.7 ppm/C at tt, slow and fast with every block extracted and VREF read once TEST has settled, in ``make tempco-settled`` at commit f2fdc7a (doc/notes/tempco-settled.md)
    * - 2
      - At slow, -20 C, 1.08 V the Miller capacitor couples the first-stage output down with PG, and the amplifier's output device returns the injector's current, so the legs never start.
      - high
@@ -48,7 +48,7 @@ The plan was reviewed before design work began, and a second reading of the plan
      - high
      - The controller fails a test when the synchronised READY is still high at the end of the 1024 cycles of EN low, times out at 4095 cycles, and fails when READY falls during the 256 cycles of INJ_OFF. READY comes from the fast detector on VDET. The bench builds the faulty parts around the model, which has no fault switches. The run of the controller on the transistors found a real collapse after the first release at tt and slow, which the re-arming injector had hidden in en_pulse. The amplifier's sink-gate filter was shortened to fix it (doc/notes/restart-collapse.md).
      - ctrl_bench (READY stuck high, never starts, collapses once INJ_OFF rises) and the planted fault ctrl_hold_ignores_ready, caught by ctrl_bench; ctrl_cosim_pass and ctrl_cosim_count, one full test sequence on the whole reference at tt, slow and fast
-     - met in ``.ci/run`` at commit e006757: ctrl_bench 0 failures, the fault caught, pass 1 on the extracted transistors at every corner. On the bare schematics a READY pulse fails the part at tt (signoff/pending, doc/notes/schematic-column.md)
+     - met in ``.ci/run`` at commit e006757: ctrl_bench 0 failures, the fault caught, pass 1 on the extracted transistors at every corner. READY pulses on the bare schematics at tt, where it fails the part, and on the drawn blocks at power-up at -20 C (signoff/pending, doc/notes/schematic-column.md)
    * - 7
      - S_VBE onto a pin at 0 V drops VA to 0.03 V within 20 ns and the loop falls out of regulation.
      - high

@@ -33,7 +33,7 @@ The figures are the worst corner of tt (1.2 V, 27 C), slow (1.08 V, -20 C, slow 
 | VREF at typical | 0.5985 V to 0.6015 V | 0.60014 V |
 | VREF over the corners | 0.5714 V to 0.6284 V | 0.59753 V (fast) to 0.60376 V (slow) |
 | Start-up Monte Carlo, 40 samples, slow, 1 ms ramp | every sample starts, within 0.5714 V to 0.6284 V | 40 of 40, 0.58955 V to 0.61874 V |
-| Temperature coefficient, box method | at most 60 ppm/C | 13.9 ppm/C (tt) |
+| Temperature coefficient, box method | at most 60 ppm/C | 16.7 ppm/C (fast, VREF read once TEST has settled, `make tempco-settled` on a fresh clone of commit f2fdc7a) |
 | Settling within 1 % after the supply reaches 1.08 V | at most 20 us | 5.0 us (slow, 10 us ramp) |
 | Injector current after release | at most 0.5 uA | 2.0 nA (fast) |
 | PSRR, DC to 10 kHz and at 100 kHz | at least 40 dB and 26 dB | 44.0 dB and 44.7 dB (slow) |
@@ -81,7 +81,7 @@ On a fresh machine, two commands do everything:
     make sim      # netlists and layouts, then the typical power-up: VREF, start-up time and supply current
     make check    # unit tests, netlists, layouts, the kit-rule check, then `signoff run` on every configuration in signoff/, then the pending list
 
-`make check` is the test command that CI runs through .ci/run, after `make sim`. On 8 cores .ci/run took 29 min 45 s and 10,687 s of CPU on a fresh clone of commit e006757, and 30 min 19 s and 11,199 s of CPU on one of commit ad7c556, whose circuits and benches are the same. The CPU time must stay under 12,000 s, so that CI finishes within 120 minutes on two cores. `make netlists` writes the leaf-cell netlists into build/netlist/, `make layout` draws the five blocks into build/layout/, and `signoff sim signoff/arcrest.toml BENCH --corner tt` runs one bench while you work. `make crossings`, `make injector-ends` and `make second-order` are the runs outside CI that doc/notes/ records. `make result-plots` draws the datasheet's plots from a sign-off run, and `make plots` the layout pictures (the first needs matplotlib, the second KLayout's Python module).
+`make check` is the test command that CI runs through .ci/run, after `make sim`. On 8 cores .ci/run took 29 min 45 s and 10,687 s of CPU on a fresh clone of commit e006757, and 30 min 19 s and 11,199 s of CPU on one of commit ad7c556, whose circuits and benches are the same. The CPU time must stay under 12,000 s, so that CI finishes within 120 minutes on two cores. `make netlists` writes the leaf-cell netlists into build/netlist/, `make layout` draws the five blocks into build/layout/, and `signoff sim signoff/arcrest.toml BENCH --corner tt` runs one bench while you work. `make crossings`, `make injector-ends`, `make second-order` and `make tempco-settled` are the runs outside CI that doc/notes/ records. `make result-plots` draws the datasheet's plots from a sign-off run, and `make plots` the layout pictures (the first needs matplotlib, the second KLayout's Python module).
 
 | Configuration | Kind | What it judges |
 |---|---|---|

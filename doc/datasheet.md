@@ -48,6 +48,7 @@ Every figure comes from a simulation at transistor level, except model_vref (the
 
 - A: `.ci/run` on a fresh clone of commit e006757. Every row of signoff/arcrest.toml held, and every other configuration ended SIGNOFF PASS. The run ended with an error only because signoff/pending still listed mux_ready and mux_settle, which were then met.
 - C: `signoff sim signoff/arcrest.toml power_up injector detector tempco linereg en_pulse mux loop psrr ctrl_cosim loop_step --schematic --samples 0` and `signoff sim signoff/arcrest.toml offset --schematic` on the work tree of commit e006757.
+- S: `make tempco-settled` on a fresh clone of commit f2fdc7a, whose circuits are those of run A. It reads VREF 5 ms after each power-up, once TEST has settled on its load. Runs A and C, like the sign-off run, read VREF 55 us to 60 us after the ramp, while TEST still charges through the off mux's leakage. At fast VREF still falls then, so that their tempco figures at fast are low: 13.80 ppm/C in run A and 14.32 ppm/C in run C (doc/notes/tempco-settled.md).
 
 | Row | Limit | Extracted | Schematic | Run |
 |---|---|---|---|---|
@@ -55,7 +56,7 @@ Every figure comes from a simulation at transistor level, except model_vref (the
 | vref_corners | 0.5714 V to 0.6284 V | 0.60014 / 0.60376 / 0.59753 V | 0.59997 / 0.60360 / 0.59732 V | A, C |
 | mc_start, 40 samples, slow, 1 ms ramp | every sample starts | 40 of 40 | 40 of 40 | A |
 | mc_vref, 40 samples, slow, 1 ms ramp | 0.5714 V to 0.6284 V | 0.58955 V to 0.61874 V | 0.59155 V to 0.61740 V | A |
-| tempco, box method | at most 60 ppm/C | 13.91 / 9.68 / 13.80 ppm/C | 14.39 / 10.22 / 14.32 ppm/C | A, C |
+| tempco, box method | at most 60 ppm/C | 14.41 / 9.68 / 16.73 ppm/C | 14.39 / 10.22 / 14.32 ppm/C, read 55 us to 60 us after the ramp | S, C |
 | settle, 10 us ramp | at most 20 us | 4.22 / 5.00 / 1.75 us | 3.80 / 7.01 / 2.38 us | A, C |
 | settle, 1 ms ramp | at most 20 us | 0 / 0 / 0 us | 0 / 0 / 0 us | A, C |
 | inj_current | at most 0.5 uA | 2.1e-5 / 2.1e-5 / 2.0e-3 uA | 2.1e-5 / 2.1e-5 / 2.0e-3 uA | A, C |
@@ -96,7 +97,7 @@ Every figure comes from a simulation at transistor level, except model_vref (the
 | start_rise_ratio, VDET/VA at READY's rise | 0.72 to 0.80 | 0.752 / 0.752 / 0.753 | A |
 | mux_pulse, precharge pulse of each select | 3 us to 6 us | 4.48 to 4.50 / 5.39 to 5.50 / 3.87 to 3.88 us | A |
 
-Every row of the specification and every project row holds on the extracted blocks at every corner. The schematic column differs in three places, each recorded in doc/notes/schematic-column.md. The bare schematics carry no wiring capacitance, and at tt READY rises, drops for about 50 ns and rises again as the injector lets go, so the controller's hold check fails that part (ctrl_cosim_pass 0 at tt). The extracted blocks show no such pulse in any run. At tt the psrr and loop benches reject their own AC solutions on the schematics, which lie 1.2 dB off the DC slope with every linear solver, and give no figure. At slow the schematic mux bench stopped on a too small time step at the end of the first VPTAT precharge. signoff/pending lists the READY pulse as an open item of the start cell.
+Every row of the specification and every project row holds on the extracted blocks at every corner. The schematic column differs in three places, each recorded in doc/notes/schematic-column.md. The bare schematics carry no wiring capacitance, and at tt READY rises, drops for about 50 ns and rises again as the injector lets go, so the controller's hold check fails that part (ctrl_cosim_pass 0 at tt). The drawn blocks pulse READY too, at power-up on the 10 us ramp to 1.08 V at -20 C, at ss MOS with best-case passives (one of eight mismatch samples) and at fs MOS with typical passives (doc/notes/schematic-column.md). After power-up the controller holds EN low for 1024 cycles before it raises it, and its test passes on the extracted blocks at tt, slow and fast in run A. At tt the psrr and loop benches reject their own AC solutions on the schematics, which lie 1.2 dB off the DC slope with every linear solver, and give no figure. At slow the schematic mux bench stopped on a too small time step at the end of the first VPTAT precharge. signoff/pending lists the READY pulse as an open item of the start cell.
 
 Outside CI, the mux and injector benches were also run at the four crossings of the ranges on the drawn blocks (`make crossings`, doc/notes/crossings.md). Every row holds there. VREF leaves its 1 % band once, at slow MOS with best-case passives, and is back within 6.6 us, and the VBE reading error peaks at 1.37 % at fast MOS, 1.32 V, 110 C with worst-case passives.
 
@@ -111,6 +112,8 @@ After EN falls, READY goes low within about a microsecond and the injector re-ar
 ## Temperature, supply and loop
 
 ![VREF against temperature](tempco.png)
+
+The plot shows run A, which reads VREF 55 us to 60 us after each power-up. Read once TEST has settled (run S), VREF at fast lies up to 0.25 mV lower at the hot end. The results table gives the tempco figures of run S.
 
 ![Supply rejection](psrr.png)
 
@@ -134,7 +137,7 @@ The start-up Monte Carlo runs 40 samples with fixed seeds at slow, -20 C, 1.08 V
 | Hold check | 1 | 1 | 0 | injector forced off, READY must stay high |
 | Measure | 1 | 0 | one high | a precharge of 3.9 to 5.5 us, then VPTAT, VBE or VREF on TEST through the passive gate |
 
-A rising select starts that select's one-shot. For 3.9 to 5.5 us (mux_pulse in run A, shortest at fast) a buffer drives TEST from the supply to within 15 mV of the selected node, and the passive gate then closes. TEST settles through the 1 MOhm isolation resistor with a time constant of about 20 us, so take the reading 100 us after the select rises, as the mux bench does. VREF stays within 1 % of its value throughout (0.82 % at most in run A), and READY stays high. A falling select opens its gate at once, and one select can hand over to another with no gap. While the buffer runs, the mux draws 4.2 uA to 8.8 uA more from VDD. With every select low it draws 0.3 nA at tt and 14.1 nA at fast, 110 C, more than the 10 nA that the architecture allows it (doc/notes/test-mux.md, listed in signoff/pending).
+A rising select starts that select's one-shot. For 3.9 to 5.5 us (mux_pulse in run A, shortest at fast) a buffer drives TEST from the supply to within 15 mV of the selected node, and the passive gate then closes. TEST settles through the 1 MOhm isolation resistor with a time constant of about 20 us, so take the reading 100 us after the select rises, as the mux bench does. VREF stays within 1 % of its value throughout (0.82 % at most in run A), and READY stays high. A falling select opens its gate at once, and one select can hand over to another with no gap. Each buffer alone, with its enable held high, draws 4.2 uA to 8.8 uA from VDD (DC runs of each buffer, doc/notes/test-mux.md). The mux as a whole draws more than that while a precharge runs, most at fast. With every select low it draws 0.3 nA at tt and 14.1 nA at fast, 110 C, more than the 10 nA that the architecture allows it (doc/notes/test-mux.md, listed in signoff/pending).
 
 arcrest_ctrl (rtl/arcrest_ctrl.sv) sits in the digital domain and drives EN, INJ_OFF and the selects. With test_en low it passes en_req to bgr_en and holds inj_off and every select low through gates alone, so the reference works without the tester clock and whatever its flip-flops hold. With test_en high the controller owns EN, which stays high except during a test.
 
@@ -201,4 +204,4 @@ The core holds a 9 x 8 npn13G2 array with Q1's eight units at the centre and a r
 
 ## Open items
 
-signoff/pending lists every item not yet met. With every row met on the extracted blocks, it holds the READY pulse that the bare schematic of the start cell shows as the injector lets go (doc/notes/schematic-column.md), and the mux's 14.1 nA with every select low at fast, 110 C, against the architecture's 10 nA. doc/design_review.rst lists each fault found in the plan and its test. Rows 18 to 21 there concern the trim, which is not built yet.
+signoff/pending lists every item not yet met. With every row met on the extracted blocks, it holds the READY pulse of the start cell, which the bare schematics show at tt as the injector lets go and the drawn blocks show at power-up on the 10 us ramp to 1.08 V at -20 C, at ss MOS with best-case passives and at fs MOS (doc/notes/schematic-column.md), and the mux's 14.1 nA with every select low at fast, 110 C, against the architecture's 10 nA. doc/design_review.rst lists each fault found in the plan and its test. Rows 18 to 21 there concern the trim, which is not built yet.

@@ -14,7 +14,7 @@ Each select has a one-shot made of rppd and cap_cmim alone. While the select is 
 | VBE | MN_IN_VBE, a gate on VBE | NMOS pair (4/1 um) on a PMOS mirror, feedback from TEST | MP_SW_VBE | gate at VDD, the output at VSS, the mirror cut from VDD by MP_HEAD_VBE_A and _B |
 | VREF | MN_IN_VREF, a gate on VREF | as VBE | MP_SW_VREF | as VBE |
 
-Each buffer has its own rppd bias (five bars for VPTAT, six for VBE and VREF) that conducts only while its one-shot runs, with three tail units on the bias device. A buffer draws 4.2 uA to 8.8 uA while it runs (tt 5.9 to 6.6 uA, slow 4.2 to 4.8 uA, fast 8.1 to 8.8 uA, from DC runs of each buffer alone with its enable held high), on top of the current that charges TEST. The VPTAT pair is ratioed 8:6, because at 40 mV to 75 mV of output the mirror's output device runs with little drain voltage and carries less than its diode side, and a narrower feedback device cancels the offset that this leaves (13 mV to 16 mV with equal devices, under 3 mV ratioed, DC runs of the buffer alone at 55 mV of input).
+Each buffer has its own rppd bias (five bars for VPTAT, six for VBE and VREF) that conducts only while its one-shot runs, with three tail units on the bias device. A buffer alone draws 4.2 uA to 8.8 uA while it runs (tt 5.9 to 6.6 uA, slow 4.2 to 4.8 uA, fast 8.1 to 8.8 uA, from DC runs of each buffer alone with its enable held high). These runs leave out the rest of the mux, and the whole mux draws more than its buffer while a precharge runs, most at fast. The VPTAT pair is ratioed 8:6, because at 40 mV to 75 mV of output the mirror's output device runs with little drain voltage and carries less than its diode side, and a narrower feedback device cancels the offset that this leaves (13 mV to 16 mV with equal devices, under 3 mV ratioed, DC runs of the buffer alone at 55 mV of input).
 
 The output switches are chosen for what leaks into TEST while the reading is taken, because every nanoampere there moves the VPTAT reading by about 1 mV through R_ISO_PTAT. At fast, 110 C an off 0.15 x 0.5 um NMOS with 70 mV across it leaks 7 nA, and the minimum-length device 0.5 nA. The VBE and VREF buffers therefore reach TEST through a PMOS whose gate is at VDD while off, which leaves only its junction leakage (0.23 nA for a 4 um device in a DC run, about a quarter of that for the 1 um device used). The VPTAT buffer needs an NMOS to reach 50 mV, so it has two in series with their middle node held at VPTAT while off. With TEST reading VPTAT the switch next to TEST then has no voltage across it. Gate leakage also counts at fast: an 8 x 2 um PMOS with its gate at 70 mV and its channel at VDD passes 6 nA through the oxide, so no buffer input or feedback gate sits on TEST or on a loop node with the supply across its oxide while the buffer is off.
 
