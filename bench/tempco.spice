@@ -3,8 +3,7 @@
 .include spice/arcrest.spice
 
 * Length of each run and its largest time step: sign-off holds 70 us in steps of at most
-* 0.25 us, and `make tempco-settled` holds 5 ms, until TEST has settled, in steps of at
-* most 10 us
+* 0.25 us, and `make tempco-settled` holds 5 ms in steps of at most 10 us
 .param hold_us=70
 .param step_us={hold_us > 70 ? 10 : 0.25}
 .csparam t_hold={hold_us*1u}

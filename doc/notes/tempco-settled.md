@@ -2,7 +2,7 @@
 
 bench/tempco.spice takes each of its 14 points from a power-up transient. In sign-off it holds each run for 70 us and averages VREF over the last 5 us, 55 us to 60 us after the 10 us ramp. TEST, on its 20 pF and 100 MOhm, still charges then through the leakage of the off mux, and VREF moves with it. In a copy of the fast deck of commit f773687 (from `signoff sim signoff/arcrest.toml tempco --corner fast`), run at 110 C alone and held for 10 ms in steps of at most 10 us, VREF fell from 0.597484 V at 67.5 us to 0.597229 V at 2 ms and stayed there to within 1 uV up to 10 ms, while TEST rose from 25 mV to 77 mV. Steps of at most 2 us gave the same values.
 
-`make tempco-settled` runs the same bench at tt, slow and fast with a 5 ms hold, in steps of at most 10 us, and averages VREF over the last 20 steps (4.8 ms to 5 ms). The sign-off run keeps the 70 us hold: the 5 ms hold took about 10 minutes of CPU per corner, against about 9 minutes for the 70 us hold at fast, and CI runs close to its CPU budget (README, "Running it").
+`make tempco-settled` runs the same bench at tt, slow and fast with a 5 ms hold, in steps of at most 10 us, and averages VREF over the last 20 steps (4.8 ms to 5 ms). Two measures of the bench failed in its first 5 ms runs. The 5 us averaging window of sign-off held no time point once steps reached 10 us (ngspice: out of interval), so the window is now the last 20 steps, still 5 us in sign-off. READY and the supply, found at the end time computed from hold_us, fell just outside the run, so they are now read at the run's last point. The sign-off run keeps the 70 us hold: the 5 ms hold took about 10 minutes of CPU per corner, against about 9 minutes for the 70 us hold at fast, and CI runs close to its CPU budget (README, "Running it").
 
 | Corner | Box method, VREF read 55 us to 60 us after the ramp | Box method, VREF read 5 ms after the ramp | VREF range after 5 ms |
 |---|---|---|---|
